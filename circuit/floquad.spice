@@ -2,7 +2,7 @@
 
 * blocks wired, output-stage drains apart from the outputs
 .subckt floquad_loop IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 DRV1 DRV2 DRV3 DRV4 VOCM IBIAS PD VDD VSS
-xinput IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 A1 A2 A3 A4 NTAIL VSS floquad_input
+xinput IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 A1 A2 A3 A4 NTAIL VDD VSS floquad_input
 
 xfold1 A1 HP1 HN1 PB PC NC CMC ABP ABN PDB VDD VSS floquad_fold
 xfold2 A2 HP2 HN2 PB PC NC CMC ABP ABN PDB VDD VSS floquad_fold
