@@ -29,7 +29,8 @@ alter @vs2[acmag]=0
 alter @vs3[acmag]=1
 ac dec 40 100k 1g
 
-* only the differences that the drive excites
+* only the differences that the drive excites, each with its gain,
+* gain error and -3 dB point
 setplot ac1
 let g12 = db(v(out1)-v(out2))
 let g13 = db(v(out1)-v(out3))
@@ -41,14 +42,16 @@ let edge12 = lf12-3.0103
 let edge13 = lf13-3.0103
 let edge14 = lf14-3.0103
 meas ac f12 when g12=edge12 fall=1
-set f12 = $&f12
-set lf12 = $&lf12
 meas ac f13 when g13=edge13 fall=1
-set f13 = $&f13
-set lf13 = $&lf13
 meas ac f14 when g14=edge14 fall=1
-set f14 = $&f14
-set lf14 = $&lf14
+foreach pair 12 13 14
+  let gain = 10^(lf{$pair}/20)
+  let error = abs(gain-1)*100
+  let bw = f{$pair}/1e6
+  echo "gain$pair = $&gain"
+  echo "gain_error_pct = $&error"
+  echo "bw_mhz = $&bw"
+end
 
 * curve for the documents
 let response = v(out1)-v(out2)
@@ -65,14 +68,16 @@ let edge21 = lf21-3.0103
 let edge23 = lf23-3.0103
 let edge24 = lf24-3.0103
 meas ac f21 when g21=edge21 fall=1
-set f21 = $&f21
-set lf21 = $&lf21
 meas ac f23 when g23=edge23 fall=1
-set f23 = $&f23
-set lf23 = $&lf23
 meas ac f24 when g24=edge24 fall=1
-set f24 = $&f24
-set lf24 = $&lf24
+foreach pair 21 23 24
+  let gain = 10^(lf{$pair}/20)
+  let error = abs(gain-1)*100
+  let bw = f{$pair}/1e6
+  echo "gain$pair = $&gain"
+  echo "gain_error_pct = $&error"
+  echo "bw_mhz = $&bw"
+end
 
 setplot ac3
 let g31 = db(v(out3)-v(out1))
@@ -85,26 +90,16 @@ let edge31 = lf31-3.0103
 let edge32 = lf32-3.0103
 let edge34 = lf34-3.0103
 meas ac f31 when g31=edge31 fall=1
-set f31 = $&f31
-set lf31 = $&lf31
 meas ac f32 when g32=edge32 fall=1
-set f32 = $&f32
-set lf32 = $&lf32
 meas ac f34 when g34=edge34 fall=1
-set f34 = $&f34
-set lf34 = $&lf34
+foreach pair 31 32 34
+  let gain = 10^(lf{$pair}/20)
+  let error = abs(gain-1)*100
+  let bw = f{$pair}/1e6
+  echo "gain$pair = $&gain"
+  echo "gain_error_pct = $&error"
+  echo "bw_mhz = $&bw"
+end
 
-* low-frequency gains and the lowest corner
-compose gains_db values $lf12 $lf13 $lf14 $lf21 $lf23 $lf24 $lf31 $lf32 $lf34
-compose corners values $f12 $f13 $f14 $f21 $f23 $f24 $f31 $f32 $f34
-let gains = 10^(gains_db/20)
-let gain_low = vecmin(gains)
-let gain_high = vecmax(gains)
-let bw = vecmin(corners)/1e6
-let bw_high = vecmax(corners)/1e6
-echo "gain_min = $&gain_low"
-echo "gain_max = $&gain_high"
-echo "bw_max_mhz = $&bw_high"
-echo "bw_mhz = $&bw"
 .endc
 .end

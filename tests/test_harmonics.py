@@ -39,6 +39,19 @@ def test_known_rejection(tmp_path, capsys, pair):
     assert float(printed["rejection12_db"]) == pytest.approx(50.0, abs=0.05)
 
 
+@pytest.mark.parametrize("first, second", [((1, 3), (2, 4)), ((2, 4), (1, 3))])
+def test_worst_of_mixed_signs(tmp_path, capsys, first, second):
+    columns = cable(first, 40.0)
+    i, j = second
+    # a difference larger than the common mode gives a negative rejection
+    columns[f"v(out{i})"] = columns[f"v(out{i})"] + 0.2 * np.sin(2 * math.pi * F * TIME)
+    write_table(tmp_path / "cmrr.txt", columns)
+    assert harmonics.main(["rejection", "cmrr.txt", "--fundamental", "1e6", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed[f"rejection{i}{j}_db"]) == pytest.approx(-6.02, abs=0.05)
+    assert float(printed["rejection_db"]) == pytest.approx(-6.02, abs=0.05)
+
+
 def test_double_leak_costs_six_db(tmp_path, capsys):
     write_table(tmp_path / "cmrr.txt", cable((1, 2), 50.0 - 20 * math.log10(2)))
     assert harmonics.main(["rejection", "cmrr.txt", "--fundamental", "1e6", "--folder", str(tmp_path)]) == 0
