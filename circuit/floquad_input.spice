@@ -107,26 +107,8 @@ xrg4b IN4 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 xrf4a OUT4 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 xrf4b OUT4 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 
-* wire loads
-cf1 F1 VSS 20f
-cf2 F2 VSS 20f
-cf3 F3 VSS 20f
-cf4 F4 VSS 20f
-ca1 A1 VSS 30f
-ca2 A2 VSS 30f
-ca3 A3 VSS 30f
-ca4 A4 VSS 30f
-csd12 SD12 VSS 5f
-csd13 SD13 VSS 5f
-csd14 SD14 VSS 5f
-csd23 SD23 VSS 5f
-csd24 SD24 VSS 5f
-csd34 SD34 VSS 5f
-csb12 SB12 VSS 5f
-csb13 SB13 VSS 5f
-csb14 SB14 VSS 5f
-csb23 SB23 VSS 5f
-csb24 SB24 VSS 5f
-csb34 SB34 VSS 5f
+* p+ diode from VSS into the n-well ring of the deep n-well, 1 um2
+* without a device on it the ring's VDD connection would pass LVS unseen
+xdwell VSS VDD sky130_fd_pr__diode_pd2nw_05v5 area=1e12 perim=4e6
 
 .ends floquad_input
