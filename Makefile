@@ -2,8 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/floquad.toml
 SIGNOFF_RUN ?= $(SIGNOFF) run $(CONFIG)
+# the layout scripts need the klayout module, which the EDA install's own Python carries
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: sim test check plots
+.PHONY: sim test layout check plots
 
 # the whole macro at tt through the function testbench
 sim:
@@ -12,11 +14,16 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# the drawn input stage, rebuilt on every call as it takes about a second
+layout:
+	$(LAYOUT_PYTHON) layout/floquad_input.py build/layout/floquad_input.gds
+
+check: test layout
 	$(SIGNOFF_RUN)
 
-# figures of the documents, from the tt runs of the ac and function testbenches
-plots:
+# figures of the documents, from the tt runs of the ac and function testbenches and from the layout
+plots: layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) doc/plots.py
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/floquad_input.gds doc/floquad_input_layout.png

@@ -430,7 +430,14 @@ for i, segment in enumerate(segments):
         cuts("mcon", CUT, 0.19, x1 + 0.2, low + 0.1, x2 - 0.2, high - 0.1)
         box("met1", x1 + 0.02, low + 0.055, x2 - 0.02, high - 0.055)
     if segment == "dummy":
-        vertical1(xm, RES_BOTTOM - 1.0, RES_TOP + 1.0)
+        # a substrate tap below keeps the shorted dummy off a floating net
+        tap_y = RES_BOTTOM - RES_HEAD - 1.0 - TAP
+        box("tap", x1, tap_y, x2, tap_y + TAP)
+        box("psdm", x1 - 0.13, tap_y - 0.13, x2 + 0.13, tap_y + TAP + 0.13)
+        box("li", x1 + 0.08, tap_y + 0.08, x2 - 0.08, tap_y + TAP - 0.08)
+        cuts("licon", CUT, 0.33, x1 + 0.2, tap_y, x2 - 0.2, tap_y + TAP)
+        mcon(xm, tap_y + TAP / 2)
+        vertical1(xm, tap_y + TAP / 2, RES_TOP + 1.0)
         continue
 
     # tap end down to the channel in metal3
