@@ -24,10 +24,8 @@ assert INPUT_FINGERS % 4 == 0
 assert TAIL_TOP_FINGERS % 2 == 0 and abs(TAIL_TOP_FINGERS * TAIL_FINGER_W - TAIL_TOP_W) < 1e-6
 assert RES_SEGMENTS % 2 == 0
 
-PAIRS = ["12", "13", "14", "23", "24", "34"]
-
-# well order along the row: D and B alternate in pairs of slots so both quads share the row's centre
-WELLS = ["D12", "B12", "B34", "D34", "D13", "B24", "B13", "D24", "D14", "B23", "B14", "D23"]
+# well order along the row: every D pair and its B pair sit at mirror slots about the centre
+WELLS = ["B23", "D12", "B14", "D34", "D13", "D24", "B24", "B13", "B34", "D14", "B12", "D23"]
 
 # drawing rules kept with margin
 GRID = 0.005
@@ -50,7 +48,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
+    "met1.label": (68, 5), "met2.label": (69, 5),
     "diode": (81, 23),
 }
 
@@ -74,8 +72,8 @@ def label(layer, text, x, y):
     top.shapes(index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
+# square cuts centred in a box
 def cuts(layer, size, space, x1, y1, x2, y2):
-    """an array of square cuts centred in a box"""
     nx = max(1, int((x2 - x1 - size) // (size + space)) + 1)
     ny = max(1, int((y2 - y1 - size) // (size + space)) + 1)
     x0 = (x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2
@@ -116,9 +114,8 @@ def vertical3(x, y1, y2):
     box("met3", x - M3W / 2, y1, x + M3W / 2, y2)
 
 
+# one diffusion, its gates given as (length, side of the contact head)
 def mos(x0, y0, width, gates, regions, lvt):
-    """one diffusion with its gates; gates are (length, head), head 'top', 'bottom' or None;
-    returns the centre of every region and of every gate"""
     x = x0
     centres, gate_x = [], []
     for i, region in enumerate(regions):
@@ -153,7 +150,6 @@ def mos(x0, y0, width, gates, regions, lvt):
 
 
 def strap(gate_x, y0, width, head, extend_to=None):
-    """li1 across the contacted heads of some gates"""
     y = y0 + width + STRAP_LOW if head == "top" else y0 - STRAP_HIGH
     xs = [(g1 + g2) / 2 for g1, g2 in gate_x]
     x1, x2 = min(xs) - CUT / 2 - 0.08, max(xs) + CUT / 2 + 0.08
@@ -163,11 +159,10 @@ def strap(gate_x, y0, width, head, extend_to=None):
     return y + (STRAP_HIGH - STRAP_LOW) / 2
 
 
-def ring(layer_tap, implant, x1, y1, x2, y2):
-    """a tap ring of width TAP, contacted in li1 all round"""
+def ring(implant, x1, y1, x2, y2):
     for bx1, by1, bx2, by2 in [(x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2),
                                (x1, y1, x1 + TAP, y2), (x2 - TAP, y1, x2, y2)]:
-        box(layer_tap, bx1, by1, bx2, by2)
+        box("tap", bx1, by1, bx2, by2)
         box(implant, bx1 - 0.13, by1 - 0.13, bx2 + 0.13, by2 + 0.13)
         box("li", bx1 + 0.08, by1 + 0.08, bx2 - 0.08, by2 - 0.08)
     for bx1, by1, bx2, by2 in [(x1 + TAP, y1, x2 - TAP, y1 + TAP), (x1 + TAP, y2 - TAP, x2 - TAP, y2)]:
@@ -230,13 +225,14 @@ def well(x0, name):
     centres, gate_x = mos(x0 + WELL_DIFF_X, DIFF_Y, INPUT_FINGER_W, gates, regions, lvt=True)
 
     # p-well tap, the pair's body
-    ring("tap", "psdm", x0 + WELL_TAP_X, WELL_TAP_Y, x0 + WELL_WIDTH - WELL_TAP_X, WELL_TOP_TAP + TAP)
+    ring("psdm", x0 + WELL_TAP_X, WELL_TAP_Y, x0 + WELL_WIDTH - WELL_TAP_X, WELL_TOP_TAP + TAP)
 
     # gate straps to the two outer columns
     column_a = x0 + WELL_COLUMN
     column_b = x0 + WELL_WIDTH - WELL_COLUMN
-    a_gates = [g for g, (_, head), unit in zip(gate_x[1:-1], gates[1:-1], [u for u in units for _ in (0, 1)]) if unit == "a"]
-    b_gates = [g for g, unit in zip(gate_x[1:-1], [u for u in units for _ in (0, 1)]) if unit == "b"]
+    owners = [unit for unit in units for _ in (0, 1)]
+    a_gates = [g for g, unit in zip(gate_x[1:-1], owners) if unit == "a"]
+    b_gates = [g for g, unit in zip(gate_x[1:-1], owners) if unit == "b"]
     y_a = strap(a_gates, DIFF_Y, INPUT_FINGER_W, "top", extend_to=column_a)
     y_b = strap(b_gates, DIFF_Y, INPUT_FINGER_W, "bottom", extend_to=column_b)
     mcon(column_a, y_a)
@@ -288,7 +284,7 @@ for i in range(len(WELLS) + 1):
     box("nwell", x - (RING_OUT if i == 0 else 0), 0, x + STRIP + (RING_OUT if i == len(WELLS) else 0), DNWELL_TOP)
 
 # n-well ring tap, on VDD through metal at both ends
-ring("tap", "nsdm", RING_TAP_Y - 0.5, RING_TAP_Y, DNWELL_WIDTH - RING_TAP_Y + 0.5, DNWELL_TOP - RING_TAP_Y)
+ring("nsdm", RING_TAP_Y - 0.5, RING_TAP_Y, DNWELL_WIDTH - RING_TAP_Y + 0.5, DNWELL_TOP - RING_TAP_Y)
 for x in (RING_TAP_Y - 0.5 + TAP / 2, DNWELL_WIDTH - RING_TAP_Y + 0.5 - TAP / 2):
     y1, y2 = RING_TAP_Y + TAP, DNWELL_TOP - RING_TAP_Y - TAP
     cuts("mcon", CUT, 0.19, x - CUT / 2, y1 + 0.2, x + CUT / 2, y2 - 0.2)
@@ -351,7 +347,7 @@ for row in range(TAIL_UNITS):
     # one implant over the row, as the units stand closer than its spacing
     box("nsdm", TAIL_X1, y0 - 0.13, TAIL_X2, y0 + TAIL_FINGER_W + 0.13)
 
-for i, name in enumerate(WELLS):
+for name in WELLS:
     net = well_nets(name)["source"]
     centre = sources[net]
     lowest = None
@@ -370,6 +366,12 @@ for y in ys:
     mcon(vss_x, y)
 vertical1(vss_x, min(ys), max(ys))
 label("met1", "VSS", vss_x, max(ys))
+vss_top = max(ys)
+ys = [y0 - (STRAP_LOW + STRAP_HIGH) / 2 for y0 in tail_rows]
+for y in ys:
+    mcon(ntail_x, y)
+vertical1(ntail_x, min(ys), max(ys))
+label("met1", "NTAIL", ntail_x, max(ys))
 
 # diode from VSS into the n-well ring, which makes the ring's VDD connection count in LVS
 DIODE = (-3.2, -2.8, -2.2, -1.8)
@@ -383,12 +385,7 @@ cuts("mcon", CUT, 0.19, DIODE[0] + 0.1, DIODE[1] + 0.1, DIODE[2] - 0.1, DIODE[3]
 diode_y = (DIODE[1] + DIODE[3]) / 2
 box("met1", DIODE[0] + 0.05, DIODE[1] + 0.05, DIODE[2] - 0.05, DIODE[3] - 0.05)
 box("met1", DIODE[0] + 0.05, diode_y - M1W / 2, vss_x + M1W / 2, diode_y + M1W / 2)
-vertical1(vss_x, max(ys), diode_y)
-ys = [y0 - (STRAP_LOW + STRAP_HIGH) / 2 for y0 in tail_rows]
-for y in ys:
-    mcon(ntail_x, y)
-vertical1(ntail_x, min(ys), max(ys))
-label("met1", "NTAIL", ntail_x, max(ys))
+vertical1(vss_x, vss_top, diode_y)
 
 # feedback resistors, each channel's RG and RF segments nested about the channel's centre
 segments = ["dummy"]
@@ -412,7 +409,6 @@ UPPER_X2 = RES_X0 + RES_ARRAY + 1.0
 
 box("rpm", RES_X0 - 0.2, RES_BOTTOM - RES_HEAD - 0.2, RES_X0 + RES_ARRAY + 0.2, RES_TOP + RES_HEAD + 0.2)
 box("psdm", RES_X0 - 0.11, RES_BOTTOM - RES_HEAD - 0.11, RES_X0 + RES_ARRAY + 0.11, RES_TOP + RES_HEAD + 0.11)
-
 
 for i, segment in enumerate(segments):
     x1 = RES_X0 + i * RES_PITCH
@@ -456,7 +452,7 @@ for i, segment in enumerate(segments):
     via1(xm, UPPER[net])
 
 # upper tracks, the pins carried down to the channel at the left
-for i, (net, y) in enumerate(UPPER.items()):
+for net, y in UPPER.items():
     track(y, UPPER_X1, UPPER_X2)
     label("met2", net, UPPER_X2 - 0.5, y)
 for channel in range(1, CHANNELS + 1):
