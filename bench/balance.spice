@@ -29,7 +29,7 @@ rdo1 sdo1 dout1 50
 rdo2 sdo2 dout2 50
 rdo3 sdo3 dout3 50
 rdo4 sdo4 dout4 50
-* fold nodes held where the fold holds them in the macro at tt
+* fold nodes held 0.39 V below the supply, where the fold holds them in the macro
 vda1 da1 0 {afold}
 vda2 da2 0 {afold}
 vda3 da3 0 {afold}
