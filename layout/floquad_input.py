@@ -23,6 +23,7 @@ TAIL_TOP_FINGERS = round(TAIL_TOP_W / TAIL_FINGER_W)
 assert INPUT_FINGERS % 4 == 0
 assert TAIL_TOP_FINGERS % 2 == 0 and abs(TAIL_TOP_FINGERS * TAIL_FINGER_W - TAIL_TOP_W) < 1e-6
 assert RES_SEGMENTS % 2 == 0
+assert min(INPUT_L, TAIL_TOP_L, TAIL_BOTTOM_L) >= 0.35, "gate heads take one contact"
 
 # well order along the row: every D pair and its B pair sit at mirror slots about the centre
 WELLS = ["B23", "D12", "B14", "D34", "D13", "D24", "B24", "B13", "B34", "D14", "B12", "D23"]
@@ -179,17 +180,23 @@ WELL_DIFF_X = WELL_COLUMN + M1W / 2 + 0.6
 WELL_GATES = 2 * INPUT_FINGERS + 2
 WELL_DIFF_LENGTH = (WELL_GATES + 1) * SD + WELL_GATES * INPUT_L
 WELL_WIDTH = 2 * WELL_DIFF_X + WELL_DIFF_LENGTH
-STRIP = 2.0                   # n-well between wells and inside the ring
-RING_OUT = 0.5                # n-well beyond the deep n-well
+RING = 2.0                    # n-well inside the deep n-well's edge
+RING_OUT = 0.5                # and beyond it
+
+# the tails' units set the pitch when they are longer than a well
+TAIL_GATES = [(TAIL_BOTTOM_L, "bottom")] + [(TAIL_TOP_L, "bottom")] * TAIL_TOP_FINGERS + [(TAIL_BOTTOM_L, "bottom")]
+TAIL_REGIONS = ["vss"] + ["m", "d"] * (TAIL_TOP_FINGERS // 2) + ["m", "vss"]
+TAIL_LENGTH = len(TAIL_REGIONS) * SD + sum(length for length, _ in TAIL_GATES)
+STRIP = max(RING, TAIL_LENGTH + 0.6 - WELL_WIDTH)
 
 # y of the well row, from the deep n-well's lower edge
 RING_TAP_Y = 0.8
 SOURCE_Y = 1.65
-WELL_TAP_Y = STRIP + 0.6
+WELL_TAP_Y = RING + 0.6
 DIFF_Y = WELL_TAP_Y + TAP + 1.2
 DIFF_TOP = DIFF_Y + INPUT_FINGER_W
 WELL_TOP_TAP = DIFF_TOP + 1.2
-DNWELL_TOP = WELL_TOP_TAP + TAP + 0.6 + STRIP
+DNWELL_TOP = WELL_TOP_TAP + TAP + 0.6 + RING
 DRAIN_A_Y = WELL_TOP_TAP + TAP + 0.6 + 0.45
 DRAIN_B_Y = DRAIN_A_Y + 0.9
 WELL_PITCH = WELL_WIDTH + STRIP
@@ -277,8 +284,8 @@ def well(x0, name):
 box("dnwell", 0, 0, DNWELL_WIDTH, DNWELL_TOP)
 
 # n-well ring and the strips that part the wells
-box("nwell", -RING_OUT, -RING_OUT, DNWELL_WIDTH + RING_OUT, STRIP)
-box("nwell", -RING_OUT, DNWELL_TOP - STRIP, DNWELL_WIDTH + RING_OUT, DNWELL_TOP + RING_OUT)
+box("nwell", -RING_OUT, -RING_OUT, DNWELL_WIDTH + RING_OUT, RING)
+box("nwell", -RING_OUT, DNWELL_TOP - RING, DNWELL_WIDTH + RING_OUT, DNWELL_TOP + RING_OUT)
 for i in range(len(WELLS) + 1):
     x = i * WELL_PITCH
     box("nwell", x - (RING_OUT if i == 0 else 0), 0, x + STRIP + (RING_OUT if i == len(WELLS) else 0), DNWELL_TOP)
@@ -302,10 +309,6 @@ for net, y in CHANNEL.items():
         label("met2", net, CHANNEL_X1 + 0.5, y)
 
 # tails, two units under each well, stacked
-TAIL_GATES = [(TAIL_BOTTOM_L, "bottom")] + [(TAIL_TOP_L, "bottom")] * TAIL_TOP_FINGERS + [(TAIL_BOTTOM_L, "bottom")]
-TAIL_REGIONS = ["vss"] + ["m", "d"] * (TAIL_TOP_FINGERS // 2) + ["m", "vss"]
-TAIL_LENGTH = len(TAIL_REGIONS) * SD + sum(length for length, _ in TAIL_GATES)
-assert TAIL_LENGTH < WELL_PITCH - 0.3
 TAIL_TAP_LOW = 1.2           # p-tap strip below each unit
 TAIL_M_Y = 0.8               # tracks above each unit
 TAIL_D_Y = 1.6
@@ -375,7 +378,7 @@ label("met1", "NTAIL", ntail_x, max(ys))
 
 # diode from VSS into the n-well ring, which makes the ring's VDD connection count in LVS
 DIODE = (-3.2, -2.8, -2.2, -1.8)
-box("nwell", DIODE[0] - 1.3, DIODE[1] - 1.2, 0, STRIP)
+box("nwell", DIODE[0] - 1.3, DIODE[1] - 1.2, 0, RING)
 box("diff", *DIODE)
 box("psdm", DIODE[0] - 0.13, DIODE[1] - 0.13, DIODE[2] + 0.13, DIODE[3] + 0.13)
 box("diode", *DIODE)
