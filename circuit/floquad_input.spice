@@ -2,22 +2,22 @@
 
 .subckt floquad_input IN1 IN2 IN3 IN4 OUT1 OUT2 OUT3 OUT4 A1 A2 A3 A4 NTAIL VDD VSS
 
-* direct quad, gates on the pins
+* direct quad, gates on G, the pins seen through a replica of the taps
 * each pair sits in its own p-well in deep n-well (tied to VDD) with its body on its sources,
 * so the two quads' different source voltages leave their transconductances equal
 * 90 um2 for offset, w/l 90 for gm/id of 22 at 20 uA
-xd12a A1 IN1 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd12b A2 IN2 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd13a A1 IN1 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd13b A3 IN3 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd14a A1 IN1 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd14b A4 IN4 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd23a A2 IN2 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd23b A3 IN3 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd24a A2 IN2 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd24b A4 IN4 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd34a A3 IN3 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd34b A4 IN4 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd12a A1 G1 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd12b A2 G2 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd13a A1 G1 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd13b A3 G3 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd14a A1 G1 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd14b A4 G4 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd23a A2 G2 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd23b A3 G3 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd24a A2 G2 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd24b A4 G4 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd34a A3 G3 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xd34b A4 G4 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * cross-coupled quad, gates on the taps, drains swapped
 * same size as the direct quad so that the two transconductances track
@@ -39,6 +39,10 @@ xb34b A3 F4 SB34 SB34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=18
 * at incm 0.7 V, and there a plain 20/4 device changes its current 2.5 times as much between
 * the direct and cross-coupled source voltages
 * lower 20/4 sets the current and holds the offset area, upper 80/1 at 16 times its w/l
+* kept as landed: at ss_cold and incm 0.7 V the direct tails have only 0.18 V, on the knee of any
+* unit that mirrors NTAIL, so a unit that follows its drain less there (longer or wider upper device)
+* has more channel capacitance on the knee, and one with less (shorter or narrower upper device)
+* follows its drain more; both cost more than they gave (see bench/input_tails.spice)
 xtd12a_top SD12 NTAIL MD12A VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtd12a_bottom MD12A NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtd12b_top SD12 NTAIL MD12B VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -88,6 +92,29 @@ xtb34a_bottom MB34A NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8
 xtb34b_top SB34 NTAIL MB34B VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtb34b_bottom MB34B NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* direct quad gate networks, one for each pin
+* the direct gates see the pin through the same four segments as the tap, all four from the pin:
+* G follows IN with the pole and distributed body capacitance that F has from (IN + OUT)/2, so the
+* direct quad no longer leads the cross-coupled one above the tap pole and the closed-loop response
+* is the loop's own (the direct quad's extra input term was the shelf near 0.7 from 60 to 130 MHz).
+* no dc current flows, so they add no offset and take no range; drawn with the tap segments
+xrd1a IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd1b IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd1c IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd1d IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd2a IN2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd2b IN2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd2c IN2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd2d IN2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd3a IN3 G3 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd3b IN3 G3 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd3c IN3 G3 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd3d IN3 G3 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd4a IN4 G4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd4b IN4 G4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd4c IN4 G4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+xrd4d IN4 G4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
+
 * feedback taps, rg from the pin and rf from the output
 * two 2 kohm segments in parallel give 1 kohm with 390 um2 of body for the rg/rf ratio
 xrg1a IN1 F1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
@@ -108,6 +135,10 @@ xrf4a OUT4 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 xrf4b OUT4 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 
 * wire loads
+cg1 G1 VSS 20f
+cg2 G2 VSS 20f
+cg3 G3 VSS 20f
+cg4 G4 VSS 20f
 cf1 F1 VSS 20f
 cf2 F2 VSS 20f
 cf3 F3 VSS 20f
@@ -128,5 +159,22 @@ csb14 SB14 VSS 5f
 csb23 SB23 VSS 5f
 csb24 SB24 VSS 5f
 csb34 SB34 VSS 5f
+
+* p-well to deep n-well junctions, from each pair's source node to VDD
+* 0.12 fF/um2 (Magic's figure) of about 540 um2 per well: a 15.5 x 22.5 um diffusion of two
+* four-finger devices and two dummies, the body tap ring 1.2 to 1.3 um around it and the well
+* 0.6 um beyond the ring, about 20 x 27 um
+cwelld12 SD12 VDD 65f
+cwelld13 SD13 VDD 65f
+cwelld14 SD14 VDD 65f
+cwelld23 SD23 VDD 65f
+cwelld24 SD24 VDD 65f
+cwelld34 SD34 VDD 65f
+cwellb12 SB12 VDD 65f
+cwellb13 SB13 VDD 65f
+cwellb14 SB14 VDD 65f
+cwellb23 SB23 VDD 65f
+cwellb24 SB24 VDD 65f
+cwellb34 SB34 VDD 65f
 
 .ends floquad_input
