@@ -12,9 +12,10 @@ TAIL_TOP_W = 80.0        # xt*_top
 TAIL_TOP_L = 1.0
 TAIL_BOTTOM_W = 20.0     # xt*_bottom, drawn as two end fingers of the unit
 TAIL_BOTTOM_L = 4.0
-RES_W = 5.73             # xrg*, xrf*
+RES_W = 5.73             # xrg*, xrf*, xrd*
 RES_L = 34.0
 RES_SEGMENTS = 2         # in parallel for each of RG and RF
+RES_GATE_SEGMENTS = 4    # in parallel from each pin to its direct gates
 CHANNELS = 4
 
 INPUT_FINGER_W = INPUT_W / INPUT_FINGERS
@@ -22,7 +23,7 @@ TAIL_FINGER_W = TAIL_BOTTOM_W / 2
 TAIL_TOP_FINGERS = round(TAIL_TOP_W / TAIL_FINGER_W)
 assert INPUT_FINGERS % 4 == 0
 assert TAIL_TOP_FINGERS % 2 == 0 and abs(TAIL_TOP_FINGERS * TAIL_FINGER_W - TAIL_TOP_W) < 1e-6
-assert RES_SEGMENTS % 2 == 0
+assert RES_SEGMENTS % 2 == 0 and RES_GATE_SEGMENTS % 2 == 0
 assert min(INPUT_L, TAIL_TOP_L, TAIL_BOTTOM_L) >= 0.35, "gate heads take one contact"
 
 # well order along the row: every D pair and its B pair sit at mirror slots about the centre
@@ -203,7 +204,7 @@ WELL_PITCH = WELL_WIDTH + STRIP
 DNWELL_WIDTH = len(WELLS) * WELL_PITCH + STRIP
 
 # channel above the well row
-CHANNEL_NETS = [f"A{i}" for i in range(1, 5)] + [f"IN{i}" for i in range(1, 5)] + [f"F{i}" for i in range(1, 5)]
+CHANNEL_NETS = [f"A{i}" for i in range(1, 5)] + [f"G{i}" for i in range(1, 5)] + [f"F{i}" for i in range(1, 5)]
 CHANNEL_Y0 = DNWELL_TOP + RING_OUT + 1.5
 CHANNEL = {net: CHANNEL_Y0 + i * TRACK_PITCH for i, net in enumerate(CHANNEL_NETS)}
 CHANNEL_X1, CHANNEL_X2 = -RING_OUT, DNWELL_WIDTH + RING_OUT
@@ -212,7 +213,7 @@ CHANNEL_X1, CHANNEL_X2 = -RING_OUT, DNWELL_WIDTH + RING_OUT
 def well_nets(name):
     quad, j, k = name[0], name[1], name[2]
     if quad == "D":
-        return dict(drain_a=f"A{j}", gate_a=f"IN{j}", drain_b=f"A{k}", gate_b=f"IN{k}", source=f"SD{j}{k}")
+        return dict(drain_a=f"A{j}", gate_a=f"G{j}", drain_b=f"A{k}", gate_b=f"G{k}", source=f"SD{j}{k}")
     return dict(drain_a=f"A{k}", gate_a=f"F{j}", drain_b=f"A{j}", gate_b=f"F{k}", source=f"SB{j}{k}")
 
 
@@ -390,11 +391,13 @@ box("met1", DIODE[0] + 0.05, DIODE[1] + 0.05, DIODE[2] - 0.05, DIODE[3] - 0.05)
 box("met1", DIODE[0] + 0.05, diode_y - M1W / 2, vss_x + M1W / 2, diode_y + M1W / 2)
 vertical1(vss_x, vss_top, diode_y)
 
-# feedback resistors, each channel's RG and RF segments nested about the channel's centre
+# resistor array, each channel's RG and RF segments nested about the channel's centre
+# with its gate network split evenly to both sides
 segments = ["dummy"]
 for channel in range(1, CHANNELS + 1):
-    half = [f"G{channel}", f"F{channel}"] * (RES_SEGMENTS // 2)
-    segments += half + half[::-1]
+    half = [("rg", channel), ("rf", channel)] * (RES_SEGMENTS // 2)
+    gate = [("rd", channel)] * (RES_GATE_SEGMENTS // 2)
+    segments += gate + half + half[::-1] + gate
 segments += ["dummy"]
 
 RES_SPACE = 1.0
@@ -407,7 +410,7 @@ RES_TOP = RES_BOTTOM + RES_L
 UPPER_NETS = [f"IN{i}" for i in range(1, 5)] + [f"OUT{i}" for i in range(1, 5)]
 UPPER_Y0 = RES_TOP + RES_HEAD + 1.5
 UPPER = {net: UPPER_Y0 + i * TRACK_PITCH for i, net in enumerate(UPPER_NETS)}
-UPPER_X1 = RES_X0 - 2.0 - CHANNELS * 1.5
+UPPER_X1 = RES_X0 - 1.0
 UPPER_X2 = RES_X0 + RES_ARRAY + 1.0
 
 box("rpm", RES_X0 - 0.2, RES_BOTTOM - RES_HEAD - 0.2, RES_X0 + RES_ARRAY + 0.2, RES_TOP + RES_HEAD + 0.2)
@@ -439,31 +442,26 @@ for i, segment in enumerate(segments):
         vertical1(xm, tap_y + TAP / 2, RES_TOP + 1.0)
         continue
 
-    # tap end down to the channel in metal3
-    channel = segment[1]
+    # tap or gate end down to the channel in metal3
+    kind, channel = segment
+    low_net = f"G{channel}" if kind == "rd" else f"F{channel}"
     y = RES_BOTTOM - RES_HEAD / 2
     box("met2", x1 + 0.5, y - 0.6, x2 - 0.5, y + 0.6)
     cuts("via1", VIA1, 0.17, x1 + 0.6, y - 0.5, x2 - 0.6, y + 0.5)
     cuts("via2", VIA2, 0.2, xm - 1.0, y - 0.45, xm + 1.0, y + 0.45)
     box("met3", xm - 1.2, y - 0.6, xm + 1.2, y + 0.6)
-    vertical3(xm, CHANNEL[f"F{channel}"], y)
-    via2(xm, CHANNEL[f"F{channel}"])
+    vertical3(xm, CHANNEL[low_net], y)
+    via2(xm, CHANNEL[low_net])
 
     # pin or output end up to its track
-    net = (f"IN{channel}" if segment[0] == "G" else f"OUT{channel}")
+    net = f"OUT{channel}" if kind == "rf" else f"IN{channel}"
     vertical1(xm, RES_TOP + RES_HEAD / 2, UPPER[net])
     via1(xm, UPPER[net])
 
-# upper tracks, the pins carried down to the channel at the left
+# pin and output tracks above the array
 for net, y in UPPER.items():
     track(y, UPPER_X1, UPPER_X2)
     label("met2", net, UPPER_X2 - 0.5, y)
-for channel in range(1, CHANNELS + 1):
-    net = f"IN{channel}"
-    x = UPPER_X1 + 0.5 + (channel - 1) * 1.5
-    vertical3(x, CHANNEL[net], UPPER[net])
-    via2(x, CHANNEL[net])
-    via2(x, UPPER[net])
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/floquad_input.gds"
 os.makedirs(os.path.dirname(output), exist_ok=True)
