@@ -1,14 +1,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/floquad.toml
-SIGNOFF_RUN ?= $(SIGNOFF) run $(CONFIG)
+# the drawn input stage first, then the macro on its extraction
+CONFIGS := signoff/floquad_input.toml $(CONFIG)
 # the layout scripts need the klayout module, which the EDA install's own Python carries
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: sim test layout check plots
 
-# the whole macro at tt through the function testbench
-sim:
+# the whole macro at tt through the function testbench, on the extracted input stage
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 test:
@@ -19,7 +20,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/floquad_input.py build/layout/floquad_input.gds
 
 check: test layout
-	$(SIGNOFF_RUN)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # figures of the documents, from the tt runs of the ac and function testbenches and from the layout
 plots: layout
