@@ -47,6 +47,27 @@ def crossover(freq, loop):
     return f_cross, margin
 
 
+def gain_margin(freq, loop):
+    """Gain margin in dB at the first crossing of -180 degrees, and its frequency.
+
+    A loop whose phase never reaches -180 degrees within the sweep has no such crossing,
+    and its margin is reported as infinite.
+    """
+    phase = np.angle(loop)
+    phase[0] = math.remainder(phase[0], 2 * math.pi)
+    phase = np.degrees(np.unwrap(phase))
+    below = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    if not below.size:
+        return math.inf, math.nan
+    k = below[0]
+    share = (-180 - phase[k]) / (phase[k + 1] - phase[k])
+    log_f = np.log10(freq[k:k + 2])
+    log_m = np.log10(np.abs(loop[k:k + 2]))
+    f_180 = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
+    magnitude_db = 20 * (log_m[0] + share * (log_m[1] - log_m[0]))
+    return -magnitude_db, f_180
+
+
 def analyse(path):
     names, data = read_table(path)
     if names[0] != "frequency":
@@ -56,7 +77,7 @@ def analyse(path):
         raise TableError(f"{path}: expected the columns vx, vy and il")
     vx, vy, il = complex_columns(names, data, columns)
     loop = loop_from_injection(vx, vy, il)
-    return crossover(data[:, 0], loop), 20 * math.log10(abs(loop[0]))
+    return crossover(data[:, 0], loop), 20 * math.log10(abs(loop[0])), gain_margin(data[:, 0], loop)
 
 
 def main(argv=None):
@@ -65,17 +86,24 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     margins = []
+    gains = []
     try:
         for pattern in args.patterns:
-            (f_cross, margin), dc_db = analyse(os.path.join(args.folder, f"loop_{pattern}.txt"))
+            (f_cross, margin), dc_db, (gain_db, f_180) = analyse(os.path.join(args.folder, f"loop_{pattern}.txt"))
             print(f"dc_{pattern}_db = {dc_db:.2f}")
             print(f"fc_{pattern}_mhz = {f_cross / 1e6:.3f}")
             print(f"pm_{pattern}_deg = {margin:.2f}")
+            if math.isfinite(gain_db):
+                print(f"f180_{pattern}_mhz = {f_180 / 1e6:.3f}")
+                print(f"gm_{pattern}_db = {gain_db:.2f}")
             margins.append(margin)
+            gains.append(gain_db)
     except TableError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
     print(f"pm_deg = {min(margins):.2f}")
+    if math.isfinite(min(gains)):
+        print(f"gm_db = {min(gains):.2f}")
     return 0
 
 
