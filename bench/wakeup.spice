@@ -18,11 +18,12 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.pb) v(xdut.xloop.cmc)
+save v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.pb) v(xdut.xloop.cmc) v(xdut.xloop.xcmfb.x)
 tran 0.2n 1.2u
 let pb = v(xdut.xloop.pb)
 let cmc = v(xdut.xloop.cmc)
+let slow = v(xdut.xloop.xcmfb.x)
 linearize
-wrdata wakeup.txt out1 out2 out3 out4 pb cmc
+wrdata wakeup.txt out1 out2 out3 out4 pb cmc slow
 .endc
 .end
