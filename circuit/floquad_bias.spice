@@ -92,15 +92,16 @@ xpcswitch PC PDB PCLEG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 xpcclamp PC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-ab control, pmos side
-* four copies of the stack of an output-pmos replica and a floating-pmos replica, 40 uA
+* four copies of the stack of an output-pmos replica and a floating-pmos replica, 40 uA;
+* the floating replicas share one n-well on ABPMID, like the floating pmos on HP
 xabpout1 ABPMID ABPMID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
 xabpout2 ABPMID ABPMID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
 xabpout3 ABPMID ABPMID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
 xabpout4 ABPMID ABPMID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
-xabpfloat1 ABP ABP ABPMID VDD sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
-xabpfloat2 ABP ABP ABPMID VDD sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
-xabpfloat3 ABP ABP ABPMID VDD sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
-xabpfloat4 ABP ABP ABPMID VDD sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
+xabpfloat1 ABP ABP ABPMID ABPMID sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
+xabpfloat2 ABP ABP ABPMID ABPMID sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
+xabpfloat3 ABP ABP ABPMID ABPMID sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
+xabpfloat4 ABP ABP ABPMID ABPMID sky130_fd_pr__pfet_01v8_lvt w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
 * 40 uA leg, 2 tail units, cut in power-down
 xabpupper1 ABPLEG NTAIL ABPMID1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xabplower1 ABPMID1 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -12,8 +12,9 @@ xsource2 A PB VDD VDD sky130_fd_pr__pfet_01v8 w=65 l=2.5 ad=18.85 as=18.85 pd=13
 xcascodep HP PC A VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * class-ab control, 30 uA each
-* wide floating pmos, because its body effect leaves ABP only 30 mV above ground at ss_cold
-xfloatp FLOAT ABP HP VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* in its own n-well with the body on HP, as is its replica, because with the body at vdd
+* the body effect leaves ABP too low at ss_cold for its sink to stay saturated
+xfloatp FLOAT ABP HP HP sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * the floating pmos leaks about 2 uA at ff_hot with the full supply across it in power-down, so its drain is opened there
 xswitch HN PDB FLOAT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 80 mV saturation voltage for the 0.2 V between HP and HN at ss_cold
@@ -30,5 +31,7 @@ xsink2 SINK CMC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 * wire loads
 cwirea A VSS 10f
 cwirehp HP VSS 10f
+* n-well of the floating pmos
+cwellhp HP VSS 60f
 cwirehn HN VSS 10f
 .ends floquad_fold
