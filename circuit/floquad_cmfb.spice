@@ -32,34 +32,34 @@ xmdrvf4 CMC YF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.5
 xmslow1 YS AVG SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmslow2 X VOCM SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* low threshold, so the pair keeps its drain headroom at ss_cold and vocm 1.0, and l=2 for a
-* gain near 90 at x; the drivers' current density, so x balances close to ys
+* low threshold, so the pair keeps its drain headroom at ss_cold and vocm 1.0; l=4 for a gain
+* of about 120 at x, and about the drivers' current density, so x balances close to ys
 xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* 1.9 pF puts the slow path under the fast one above about 3 MHz. It sits between x and
+* 2.4 pF puts the slow path under the fast one above about 2.5 MHz. It sits between x and
 * ys rather than on a supply because both are pulled to vdd in power-down, so it wakes
-* with the zero volts it holds in balance.
-xcint X YS sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+* with the zero volts it holds in balance. More capacitance buys phase margin but slows
+* the slow node's settling after wake-up.
+xcint X YS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * 50 kohm on the driver gates puts a pole near the 12 MHz crossover in the slow path alone,
 * which takes most of its phase lag out of the loop there
 xrslow X XG VSS sky130_fd_pr__res_high_po w=0.35 l=54
-* with x pulled low these carry more than 400 uA, the full scale of the sink line, and at
-* balance their current density is that of the loads
+* with x pulled low these carry several hundred uA, the full scale of the sink line
 xmdrvs1 CMC XG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdrvs2 CMC XG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wind-up limit
 * with the outputs far above vocm the fast path is cut off, and x rises until the drivers are
 * off, which after a wake-up at high input common mode takes long to walk back. A replica of
-* the drivers, its gate on x, holds trip high while the drivers carry more than about a
-* tenth of their balance current. Once x rises past that level, trip falls and the clamp
+* the drivers, its gate on x, holds trip high while the drivers carry more than a small part
+* of their balance current. Once x rises past that level, trip falls and the clamp
 * sinks the load current from x. Every step of that path pulls x down as it rises, so the
 * limit has no second stable state, and with trip at vdd the clamp leaks nothing into x.
 * x still falls freely, which keeps the full scale for start-up.
-* 4/1 at 0.2 uA is a tenth of the drivers' density at balance
-xmreplica TRIP X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a hundredth of a tail unit
-xmtrip TRIP NCM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trips at about a fifth of the drivers' density at balance (tt)
+xmreplica TRIP X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 3 uA
+xmtrip TRIP NCM VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * sinks the full 20 uA of the slow tail with trip near vss
 xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
