@@ -36,11 +36,11 @@ xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 * of about 120 at x, and about the drivers' current density, so x balances close to ys
 xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* 2.4 pF puts the slow path under the fast one above about 2.5 MHz. It sits between x and
+* 2 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
 * ys rather than on a supply because both are pulled to vdd in power-down, so it wakes
 * with the zero volts it holds in balance. More capacitance buys phase margin but slows
 * the slow node's settling after wake-up.
-xcint X YS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcint X YS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 50 kohm on the driver gates puts a pole near the 12 MHz crossover in the slow path alone,
 * which takes most of its phase lag out of the loop there
 xrslow X XG VSS sky130_fd_pr__res_high_po w=0.35 l=54
