@@ -28,6 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(drv1) v(drv2) v(drv3) v(drv4) v(out1) v(out2) v(out3) v(out4) i(vinj1) i(vinj2) i(vinj3) i(vinj4)
+save v(xdut.xcmfb.x) v(xdut.xcmfb.avg)
 
 * channel phases of the common-mode pattern and the three differential ones
 compose phase1 values 0 0 0 0
@@ -63,6 +64,12 @@ foreach name cm d1 d2 d3
   let vx = (s1*v(drv1)+s2*v(drv2)+s3*v(drv3)+s4*v(drv4))/4
   let vy = (s1*v(out1)+s2*v(out2)+s3*v(out3)+s4*v(out4))/4
   set voltage_plot = $curplot
+
+  * dc gain of the common-mode loop's slow path, from the output average to its node
+  if pattern = 0
+    let slow_gain = abs(v(xdut.xcmfb.x)[0]/v(xdut.xcmfb.avg)[0])
+    echo "slow_gain = $&slow_gain"
+  end
 
   * current injection at the drains
   alter @vinj1[acmag]=0
