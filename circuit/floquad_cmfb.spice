@@ -62,7 +62,8 @@ xmreplica TRIP X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=4
 * corners. The clamp then trips at about a tenth of the drivers' balance current.
 xrtrip TRIP TRIPLOW VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xmtripon TRIPLOW PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sinks the full 20 uA of the slow tail with trip near vss
+* sinks the 20 uA of the slow tail with trip near vss; l=1 rather than 0.5, because the
+* stronger clamp sent the operating point search at ss_cold into the transient fallback
 xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink line diode
