@@ -57,10 +57,10 @@ xmdrvs2 CMC XG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 * limit has no second stable state, and with trip near vdd the clamp leaks nothing into x.
 * x still falls freely, which keeps the full scale for start-up.
 xmreplica TRIP X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 500 kohm rather than a current sink, so trip follows the replica with a gain near 20
+* 250 kohm rather than a current sink, so trip follows the replica with a gain near 10
 * instead of swinging rail to rail; with a sink the operating point search failed at some
 * corners. The clamp then trips at about a tenth of the drivers' balance current.
-xrtrip TRIP TRIPLOW VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrtrip TRIP TRIPLOW VSS sky130_fd_pr__res_high_po w=0.35 l=270
 xmtripon TRIPLOW PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sinks the 20 uA of the slow tail with trip near vss; l=1 rather than 0.5, because the
 * stronger clamp sent the operating point search at ss_cold into the transient fallback
