@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while the first cut was built, each with its cause and its fix. Figures come from the schematic.
+Failures met while the macro was built and its corners closed, each with its cause and its fix. Each figure names the run that made it and whether it comes from the schematic or the extracted input stage.
 
 ## Input stage
 
@@ -8,9 +8,27 @@ Failures met while the first cut was built, each with its cause and its fix. Fig
 
 With a plain 20/4 device per tail unit, the direct tails' current differed from the cross-coupled tails' by up to 2.35 % at tt, and gm_D/gm_B by up to 2 %. At incm 0.7 V the direct tails sit at only 0.21 V, near the edge of saturation, and the two quads' tails see different drain voltages. Each unit is now a self-cascode, an 80/1 upper device over the 20/4 lower one at sixteen times its W/L, which brought the ratio to within -1.24 and +1.41 %.
 
-### The body effect keeps gm_D/gm_B off by about 1 %
+### The body effect kept gm_D/gm_B off by about 1 %
 
-With ideal tails the ratio still spans -0.9 to +1.0 % over the (incm, vocm) box, because the two quads' sources sit up to 0.2 V apart with every bulk at VSS. No size removes this. It costs up to about 3 mV on the 100 mV single-input step, which the function row at the corners must absorb. Isolated p-wells with each pair's body on its sources would remove it. The first cut leaves the bulks at VSS.
+With every bulk at VSS the two quads' sources sit up to 0.2 V apart, so their slope factors differ and the low-frequency gain spanned 0.973 to 1.031 over the (incm, vocm) box at every corner. The function row missed at ss_cold (0.7, 0.8) with 5.79 mV. Each pair now sits in its own p-well inside deep n-well with its body on its sources. The gain then spans 0.9895 to 1.0161 at tt and 0.9876 to 1.0178 at ss_cold (`signoff sim ... ac`, schematic), and the function row is met at every corner. The tie raises the slope factor, so gm1 falls by 5 to 7 %, which the bandwidth and offset budgets carry.
+
+### The tails sit on their knee at incm 0.7 V
+
+The rest of the gain error comes from the tails. At ss_cold and incm 0.7 V the direct tails' drains sit at 0.176 V, on the knee of any unit that mirrors NTAIL, so the direct tails carry up to 1.15 % less current than the cross-coupled ones. Ideal tails on the same schematic give 0.9955 to 1.0084. Three larger self-cascodes were tried at ss_cold (schematic, ac and loop): 160/2 over 19/4 gave 0.9905 to 1.0153 but 42.1 deg of common-mode margin at (0.7, 0.8), 320/4 over 18.4/4 gave 0.9935 to 1.0117 and 8 deg, and 40/0.5 over 23/4 gave up to 1.0303. A larger upper device follows its drain less but puts two to three times the channel capacitance on the pair's source node at the knee, which costs margin and brings back a lead in the closed-loop response. The landed 80/1 over 20/4 units are kept. The gain_error row (2 %) is met with 1.78 % at worst, and the 1 % aim needs a cascode bias line with more headroom than incm 0.7 V leaves.
+
+### The closed-loop response was not the loop's
+
+The response sat near 0.7 from 60 to 130 MHz, so its -3 dB point (77 to 95 MHz at tt, 155 to 192 MHz at ss_cold with the wells in) lay far above the 44 to 52 MHz of T/(1+T) from the loop bench. There were three causes. The direct quad saw the pins at once while the cross-coupled quad saw the taps through their pole, so each direct gate now sees its pin through a replica of the tap, four 2 kohm segments in parallel to a node G, which carries no DC current. The Miller nulling resistor put the loop's left-half-plane zero near 85 MHz (70 MHz at ss_cold), where it flattened T, so it is now 0.65 kohm and the zero sits near 180 MHz. The third cause remains: at the knee each direct pair's source node carries enough capacitance to add a lead term, and with ideal tails ss_cold agrees within 2 to 7 %. After the repair the -3 dB point lies within 6 % of T/(1+T) at tt and 19 % at ss_cold (0.7, 1.0), where it reads 59.0 MHz against 49.6 MHz (schematic). The smaller nulling resistor costs the common-mode loop about 4 deg at ss_cold (0.7, 0.8).
+
+## Layout of the input stage
+
+### The deep n-well's VDD connection was invisible to LVS
+
+With nothing in the block tied to VDD, netgen matched a drawing whose ring had no VDD contact at all, because the well junction is extracted as capacitance only. A 1 um2 p+ diode (diode_pd2nw_05v5) from VSS into the ring gives VDD a device terminal in both the schematic and the drawing, and the same trial then fails with the port lacking its diode cathode.
+
+### Floating dummies
+
+A 0.06 um gap in metal1 left one dummy gate unconnected, which LVS showed. The dummy resistor segments at the ends of the array first sat on a floating net, which pushed the balance bench into ngspice's transient fallback and moved its figure by about 0.2 %. Each dummy segment is now tapped to the substrate.
 
 ## Fold and output stage
 
