@@ -18,7 +18,7 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(in1) v(in2) v(in3) v(in4) v(out1) v(out2) v(out3) v(out4) v(vocm)
+save v(in1) v(in2) v(in3) v(in4) v(out1) v(out2) v(out3) v(out4) v(vocm) v(xdut.xloop.abp)
 save @m.xdut.xloop.xoutput1.xdrivep.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xloop.xoutput1.xdriven.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.1n 800n
 
@@ -36,6 +36,7 @@ foreach time 195n 795n
     let error_abs_mv = abs(error_v)*1000
     echo "error_mv = $&error_abs_mv"
   end
+  echo "mean_mv = $&error_abs_mv"
 end
 
 * single-input ratio, own output against the others
@@ -63,7 +64,8 @@ meas tran full_last when full_outside=0 cross=last from=500n to=799n
 let settle_full = (full_last-500n)*1e9
 echo "settle_100mv_ns = $&settle_full"
 
-* class-ab idle current of channel 1, both output devices
+* class-ab bias headroom and the idle current of channel 1, both output devices
+meas tran abp_v find v(xdut.xloop.abp) at=195n
 meas tran idle_p find @m.xdut.xloop.xoutput1.xdrivep.msky130_fd_pr__pfet_01v8_lvt[id] at=195n
 meas tran idle_n find @m.xdut.xloop.xoutput1.xdriven.msky130_fd_pr__nfet_01v8_lvt[id] at=195n
 let idle_p_ua = abs(idle_p)*1e6

@@ -136,6 +136,6 @@ xrf4b OUT4 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 
 * p+ diode from VSS into the n-well ring of the deep n-well, 1 um2
 * without a device on it the ring's VDD connection would pass LVS unseen
-xdwell VSS VDD sky130_fd_pr__diode_pd2nw_05v5 area=1e12 perim=4e6
+xdwell VSS VDD sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
 
 .ends floquad_input
