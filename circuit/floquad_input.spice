@@ -92,12 +92,10 @@ xtb34a_bottom MB34A NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8
 xtb34b_top SB34 NTAIL MB34B VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtb34b_bottom MB34B NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* direct quad gate networks, one for each pin
-* the direct gates see the pin through the same four segments as the tap, all four from the pin:
-* G follows IN with the pole and distributed body capacitance that F has from (IN + OUT)/2, so the
-* direct quad no longer leads the cross-coupled one above the tap pole and the closed-loop response
-* is the loop's own (the direct quad's extra input term was the shelf near 0.7 from 60 to 130 MHz).
-* no dc current flows, so they add no offset and take no range; drawn with the tap segments
+* direct quad gate networks
+* each direct gate sees its pin through four segments like the tap's, so G has the pole that F has
+* and the direct quad no longer feeds the pins forward above the loop's crossover. Without them the
+* closed-loop response held a shelf near 0.7 from 60 to 130 MHz. No DC current flows in them.
 xrd1a IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 xrd1b IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34
 xrd1c IN1 G1 VSS sky130_fd_pr__res_high_po w=5.73 l=34

@@ -2,12 +2,14 @@
 
 Floquad is a four-wire receive amplifier macro for SKY130 with 1.8 V devices. It takes two twisted pairs of a CAT5 run as four wires and drives four outputs whose pairwise differences equal the input differences at a gain of +1, while the average of the outputs follows the VOCM pin. Ground shift that the cable carries as common mode does not reach the outputs. The input stage is a pair of quadifferential transconductors. A direct quad pair has its gates on the pins, and a cross-coupled quad pair has its gates on feedback taps halfway between each pin and its output. Each quad is six NMOS differential pairs, one for every pair of wires, each with its own tail.
 
-A step on one input alone moves its own output three times as far as each of the other three, in the opposite sign. The linear range is about 100 mV of difference between any two wires, because every pair carries the full difference of its two wires.
+A step on one input alone moves its own output three times as far as each of the other three, in the opposite sign. The linear range is about 100 mV of difference between any two wires, because every pair carries the full difference of its two wires. Beyond it the pairs steer fully and a large step slews: a 10 mV single-wire step settles to 1 % in @SETTLE10@, a 100 mV step in @SETTLE100@ (function testbench, worst over corners and points, extracted input stage).
+
+Each input pair sits in its own p-well inside deep n-well with its body on its sources, so the direct quad, whose sources follow the pins, and the cross-coupled quad, whose sources follow the taps, keep equal transconductances over the common-mode range. Each direct gate sees its pin through a replica of the tap, four 2 kohm segments in parallel, so both quads see the same pole and the closed-loop response is the loop's own.
 
 ## Block diagram
 
 ```
-IN1..4 ──┬──────────────► direct quad ──────┐
+IN1..4 ──┬─ RD ─► G1..4 ─► direct quad ──────┐
          └─ RG ─► F1..4 ─► cross-coupled quad ┴─► A1..4 ─► fold x4 ─► HP/HN ─► output x4 ─► DRV1..4 ══ OUT1..4
                     ▲                                        ▲                                      │
                     └──────────────── RF ────────────────────┼──────────────────────────────────────┤
@@ -59,30 +61,37 @@ Open rows and parts not built yet are listed, with their reasons, in `signoff/pe
 
 ## Blocks
 
-Each block is one subcircuit in `circuit/`. `circuit/floquad.spice` holds `floquad_loop`, with the output-stage drains DRV1 to DRV4 as ports apart from OUT1 to OUT4 for the loop-gain testbench, and `floquad`, which ties them.
+Each block is one subcircuit in `circuit/`. The input stage is also drawn, and every testbench of the macro simulates its extraction. `circuit/floquad.spice` holds `floquad_loop`, with the output-stage drains DRV1 to DRV4 as ports apart from OUT1 to OUT4 for the loop-gain testbench, and `floquad`, which ties them.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `floquad_input` | direct and cross-coupled quad pairs (24 nfet_01v8_lvt), 12 self-cascode tails, RF and RG per channel (res_high_po) | IN1..4 OUT1..4 A1..4 NTAIL VSS |
-| `floquad_fold` | one channel: PMOS source and low-threshold cascode, floating class-AB control with its power-down switch, NMOS cascode and sink | A HP HN PB PC NC CMC ABP ABN PDB VDD VSS |
+| `floquad_input` | direct and cross-coupled quad pairs (24 nfet_01v8_lvt, each pair in its own p-well in deep n-well), 12 self-cascode tails, RF, RG and the direct gates' replica network per channel (32 res_high_po segments), a 1 um2 diode into the deep n-well's ring | IN1..4 OUT1..4 A1..4 NTAIL VDD VSS |
+| `floquad_fold` | one channel: PMOS source and low-threshold cascode, floating class-AB control in its own n-well with its power-down switch, NMOS cascode and sink | A HP HN PB PC NC CMC ABP ABN PDB VDD VSS |
 | `floquad_output` | one channel: low-threshold class-AB common-source pair, Miller capacitors with nulling resistor, power-down clamps on HP and HN | HP HN DRV PD PDB VDD VSS |
-| `floquad_cmfb` | four averaging resistors, fast and slow low-threshold pairs against VOCM, a hold against wind-up of the slow path, the CMC diode, power-down clamps | OUT1..4 VOCM CMC NCM PD PDB VDD VSS |
+| `floquad_cmfb` | four averaging resistors, fast and slow low-threshold pairs against VOCM, a replica clamp against wind-up of the slow node, the CMC diode, power-down clamps | OUT1..4 VOCM CMC NCM PD PDB VDD VSS |
 | `floquad_bias` | IBIAS diode, NTAIL driver, references and lines, power-down inverter, a switch or clamp on every line that carries VDD current | IBIAS PD NTAIL NCM NC PB PC ABP ABN PDB VDD VSS |
 | `floquad_loop` | the blocks wired, with estimated wire loads on the bias lines | IN1..4 OUT1..4 DRV1..4 VOCM IBIAS PD VDD VSS |
 | `floquad` | the macro | IN1..4 OUT1..4 VOCM IBIAS PD VDD VSS |
 
+## Layout
+
+`layout/floquad_input.py` draws `floquad_input` with klayout.db into `build/layout/floquad_input.gds` (`make layout`). The twelve pairs sit in a row of p-wells in one deep n-well, parted by n-well strips and ringed by a tapped n-well on VDD. Inside each well the pair's two devices are interdigitated ABBA in four fingers each, with a dummy gate at each end. The well order B23 D12 B14 D34 D13 D24 B24 B13 B34 D14 B12 D23 puts every direct pair at the mirror slot of its cross-coupled pair, so both quads share the row's centre. The tails sit in two rows below their wells, and the 34 resistor segments (RD RD RG RF RF RG RD RD for each channel, a dummy at each end) in a row above them. Tracks are straight metal2 runs across the cell with metal1 and metal3 drops, and the ports are labelled on metal in the top cell. The cell measures @AREA@ and is clean in Magic's and KLayout's DRC and matched by netgen in `signoff run signoff/floquad_input.toml`.
+
+![The drawn input stage](doc/floquad_input_layout.png)
+
 ## Use
 
 ```
-make sim      # the whole macro at tt through the function testbench
-make check    # the testbench scripts' tests, then the whole sign-off
+make layout   # the drawn input stage
+make sim      # the whole macro at tt through the function testbench, on the extracted input stage
+make check    # the testbench scripts' tests, the layout, then the whole sign-off of both configurations
 ```
 
 The testbenches in `bench/` are plain ngspice decks, one per row of the specification. Where a figure needs more than ngspice's own measures, a short Python script computes it after the run (`bench/loopgain.py`, `bench/harmonics.py`, `bench/settling.py`). These scripts are tested by `tests/`, with the inputs that the project writes in `tests/cases/`.
 
-`signoff` is a tool this project needs. `make check` runs `signoff run signoff/floquad.toml`, which simulates every testbench at every corner and mismatch seed that the locked limits name and holds each figure to its limit. Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI. During design, `signoff sim signoff/floquad.toml BENCH --corner tt` runs one testbench at one corner.
+`signoff` is a tool this project needs. `make check` runs `signoff run signoff/floquad_input.toml`, which checks the drawn input stage's DRC, LVS and its own row on the extraction, and then `signoff run signoff/floquad.toml`, which simulates every testbench at every corner and mismatch seed that the locked limits name, on the extracted input stage, and holds each figure to its limit. Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI. During design, `signoff sim signoff/floquad.toml BENCH --corner tt` runs one testbench at one corner.
 
-Other requirements are ngspice 45, the SKY130 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`, which `.ci/run` installs.
+Other requirements are ngspice 45, Magic and netgen (which `signoff` runs), the SKY130 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (klayout among them, for the layout script), which `.ci/run` installs. `make layout` uses `$PYTHON_EXE` where it is set and `python3` otherwise.
 
 ## Documents
 

@@ -38,7 +38,7 @@ A plain PMOS diode for PC let A collapse onto HP at ss_hot. PC is now a resistor
 
 ### No headroom for a standard-threshold class-AB control
 
-With pfet_01v8 the floating control needs two PMOS gate-source voltages below VDD, about 2 V at ss_cold. The output devices, the floating pair, the PMOS cascode and their bias replicas are low-threshold devices, so ABP sits about 0.52 V above VSS at tt. At ss_cold it is only 79 mV, which the ABP sink cannot hold (see the open findings).
+With pfet_01v8 the floating control needs two PMOS gate-source voltages below VDD, about 2 V at ss_cold. The output devices, the floating pair, the PMOS cascode and their bias replicas are low-threshold devices, so ABP sits about 0.52 V above VSS at tt. At ss_cold it was only 79 mV, where the ABP sink sat in triode and the output devices idled at 191 and 147 uA (function, ss_cold (0.7, 0.8)). The floating PMOS and its four replicas now each sit in their own n-well with the body on the source, so the body effect no longer adds to their gate-source voltage. ABP then sits at 188 mV with its sink saturated, and the output devices idle at 221 and 177 uA there. The rest of the gap to 250 uA comes from the floating PMOS, which sits at 0.23 V of source-drain voltage while its replica sits at 0.66 V at a length of 0.5 um.
 
 ### The floating PMOS leaked in power-down
 
@@ -61,6 +61,18 @@ Large slow-path PMOS devices took 330 to 460 ns to settle the output mean in the
 ### The slow path wound up after a wake-up at high input common mode
 
 At incm 1.2 V the outputs start 0.2 to 0.4 V above VOCM and overshoot by up to 0.5 V while the bias lines settle. The fast path is cut off then, and the slow path's integrating node X was driven about 0.27 V past its balance, where its drivers had long turned off. Walking X back took about 150 ns with the average 43 mV low, so the macro woke in 377 ns at tt. A hold now senses the fast branch with a tenth-size copy of its load. When that branch falls below about a quarter of its idle current, the hold stops the load mirror from charging X, and an equalizer returns X to YS, the integrator's preset. Only the direction that winds X up is held, so the full scale for start-up is kept. Without the equalizer the operating point found a second stable state with the outputs 0.57 V high, and with a weaker equalizer it still latched at ff_hot. A 50 kohm resistor on the slow drivers' gates puts a pole near the 12 MHz crossover in the slow path alone, which raised the common-mode margin at ss_cold from 44 to 48 deg. The macro now wakes in at most 223 ns over every corner.
+
+### The hold gave a second stable state and folded the operating-point search
+
+The hold of the slow path was a comparator inside the loop. With every source scaled, its node G jumped from 0.13 to 1.27 V between 74.5 % and 75 % of the supplies (function, ss_cold (0.7, 0.8)), so the operating-point search folded there, and the hold had already given a second stable state with the outputs 0.57 V high. It is replaced by a clamp that cannot latch. A replica of the slow drivers, with its gate on the slow node X, drives a node TRIP into 250 kohm. When the drivers fall below about a tenth of their balance current, TRIP falls and a PMOS clamp pulls X back. Each step of the chain pulls X down as it rises, so the clamp has no positive feedback, and TRIP sits near VDD at balance, so the clamp leaks nothing. X remains free to fall, which keeps the full scale for start-up. The trip node first had a current sink, which swung it rail to rail and sent tt (1.2, 0.8) into the transient fallback in function, loop and ac. A resistor load, then a longer clamp and a halved resistor, took ss_cold (1.2, 0.8) out of it too.
+
+### The slow path lacked gain and headroom at ss_cold
+
+With VOCM at 1.0 V at ss_cold the slow pair ran out of headroom and its gain fell to 24 to 38. Low-threshold loads (80/4) and drivers (two 8/1) give a slow-path gain of 114 to 116 at ss_cold and 53 to 72 at ff_hot (loop, schematic). The worst mean error of the outputs is 0.82 mV at ff_hot (1.2, 1.0) (function, schematic). The mean error of 1.42 mV that the review of the first landing read at ss_cold (0.7, 1.0) was the compose fault: the bench had printed the sum of the two mean errors, -0.627 and -0.605 mV.
+
+### The lag zero and wake-up pull against each other
+
+The slow node's capacitor sets the slow path's lag zero. With 4.4 pF the zero sat at 1.41 MHz and the common-mode margin at ss_cold (0.7, 0.8) was 66.3 deg, but the slow node then settled in about 110 ns, and wakeup read 346 ns at tt (1.2, 0.8) and 319 ns at ss_hot and ff_hot (0.7, 0.8), where the slow drivers carry only about 3 uA. With 2 pF the zero sits at 2.95 MHz, the margin is 58.6 deg and wake-up holds. The wakeup row is kept and the 1.5 MHz aim is not met.
 
 ## Bias distributor and wake-up
 
