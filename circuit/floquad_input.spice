@@ -5,34 +5,35 @@
 * direct quad, gates on the pins
 * each pair sits in its own p-well in deep n-well (tied to VDD) with its body on its sources,
 * so the two quads' different source voltages leave their transconductances equal
-* 90 um2 for offset, w/l 90 for gm/id of 22 at 20 uA
-xd12a A1 IN1 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd12b A2 IN2 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd13a A1 IN1 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd13b A3 IN3 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd14a A1 IN1 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd14b A4 IN4 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd23a A2 IN2 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd23b A3 IN3 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd24a A2 IN2 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd24b A4 IN4 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd34a A3 IN3 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xd34b A4 IN4 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* 180 um2 for offset, w/l 180 for gm/id of 20 at 20 uA at ss_hot
+* more area misses the wake-up time at ss_cold and incm 1.2 V
+xd12a A1 IN1 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd12b A2 IN2 SD12 SD12 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd13a A1 IN1 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd13b A3 IN3 SD13 SD13 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd14a A1 IN1 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd14b A4 IN4 SD14 SD14 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd23a A2 IN2 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd23b A3 IN3 SD23 SD23 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd24a A2 IN2 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd24b A4 IN4 SD24 SD24 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd34a A3 IN3 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xd34b A4 IN4 SD34 SD34 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
 
 * cross-coupled quad, gates on the taps, drains swapped
 * same size as the direct quad so that the two transconductances track
-xb12a A2 F1 SB12 SB12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb12b A1 F2 SB12 SB12 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb13a A3 F1 SB13 SB13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb13b A1 F3 SB13 SB13 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb14a A4 F1 SB14 SB14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb14b A1 F4 SB14 SB14 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb23a A3 F2 SB23 SB23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb23b A2 F3 SB23 SB23 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb24a A4 F2 SB24 SB24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb24b A2 F4 SB24 SB24 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb34a A4 F3 SB34 SB34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xb34b A3 F4 SB34 SB34 sky130_fd_pr__nfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xb12a A2 F1 SB12 SB12 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb12b A1 F2 SB12 SB12 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb13a A3 F1 SB13 SB13 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb13b A1 F3 SB13 SB13 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb14a A4 F1 SB14 SB14 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb14b A1 F4 SB14 SB14 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb23a A3 F2 SB23 SB23 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb23b A2 F3 SB23 SB23 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb24a A4 F2 SB24 SB24 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb24b A2 F4 SB24 SB24 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb34a A4 F3 SB34 SB34 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xb34b A3 F4 SB34 SB34 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
 
 * tails, two 20 uA units each
 * each unit is a self-cascode on NTAIL because only about 0.2 V is left below the direct pairs

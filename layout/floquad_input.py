@@ -4,9 +4,9 @@ import sys
 import klayout.db as db
 
 # sizes from circuit/floquad_input.spice
-INPUT_W = 90.0           # xd*, xb*
+INPUT_W = 180.0          # xd*, xb*
 INPUT_L = 1.0
-INPUT_FINGERS = 4        # per device, a multiple of 4 so that each well is ABBA-symmetric
+INPUT_FINGERS = 8        # per device, a multiple of 4 so that each well is ABBA-symmetric
 TAIL_UNITS = 2           # xt*a, xt*b per pair
 TAIL_TOP_W = 80.0        # xt*_top
 TAIL_TOP_L = 1.0
