@@ -48,9 +48,9 @@ xdrvload2 NTAIL DRVMIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11
 xdrvclamp DRVMIRROR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold source line
-* two copies of a fold-source half at 90 uA each: 180 uA slews the 9 pF of PB in about 60 ns
-xpbdiode1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=65 l=2.5 ad=18.85 as=18.85 pd=130.58 ps=130.58
-xpbdiode2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=65 l=2.5 ad=18.85 as=18.85 pd=130.58 ps=130.58
+* two copies of a fold-source half at 90 uA each: 180 uA slews the 13 pF of PB in about 90 ns
+xpbdiode1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=3 ad=22.62 as=22.62 pd=156.58 ps=156.58
+xpbdiode2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=3 ad=22.62 as=22.62 pd=156.58 ps=156.58
 * 180 uA leg, 9 tail units, cut in power-down
 xpbupper1 PBLEG NTAIL PBMID1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xpblower1 PBMID1 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,9 +1,10 @@
 .subckt floquad_fold A HP HN PB PC NC CMC ABP ABN PDB VDD VSS
 
 * fold source, 180 uA
-* 325 um2 at 0.27 V saturation for 0.8 mV pair offset, the most that fits above HP at ff_hot
-xsource1 A PB VDD VDD sky130_fd_pr__pfet_01v8 w=65 l=2.5 ad=18.85 as=18.85 pd=130.58 ps=130.58
-xsource2 A PB VDD VDD sky130_fd_pr__pfet_01v8 w=65 l=2.5 ad=18.85 as=18.85 pd=130.58 ps=130.58
+* 468 um2 for offset, at the w/l whose saturation voltage just fits above HP at ff_hot
+* more area slows PB at wake-up
+xsource1 A PB VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=3 ad=22.62 as=22.62 pd=156.58 ps=156.58
+xsource2 A PB VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=3 ad=22.62 as=22.62 pd=156.58 ps=156.58
 
 * pmos cascode, 60 uA
 * low threshold, because a standard pmos would need PC below ground at ss_cold
