@@ -309,12 +309,23 @@ for net, y in CHANNEL.items():
     if net.startswith("A"):
         label("met2", net, CHANNEL_X1 + 0.5, y)
 
-# tails, two units under each well, stacked
+# tails, one unit of each pair under its own well in the upper row and the other under the
+# mirror well in the lower row, which puts every tail's centroid at the row's centre like the wells'
+# (the upper row takes unit a of the direct pairs and unit b of the cross-coupled ones)
+assert TAIL_UNITS == 2
 TAIL_TAP_LOW = 1.2           # p-tap strip below each unit
 TAIL_M_Y = 0.8               # tracks above each unit
 TAIL_D_Y = 1.6
 TAIL_PITCH = TAIL_TAP_LOW + TAP / 2 + TAIL_FINGER_W + TAIL_D_Y + TRACK / 2 + 0.5
-TAIL_TOP = -6.5              # keeps clear of the deep n-well
+TAIL_DROP = 3.0              # riser to the lower unit, beside the well's own
+
+# source tracks to the mirror slots, the shortest spans nearest the wells
+CROSS_NAMES = []
+for i in reversed(range(len(WELLS) // 2)):
+    CROSS_NAMES += [WELLS[i], WELLS[-1 - i]]
+CROSS_Y0 = -RING_OUT - 1.5
+CROSS = {name: CROSS_Y0 - i * TRACK_PITCH for i, name in enumerate(CROSS_NAMES)}
+TAIL_TOP = CROSS_Y0 - len(CROSS) * TRACK_PITCH
 TAIL_X1, TAIL_X2 = -RING_OUT, DNWELL_WIDTH + RING_OUT
 
 
@@ -351,16 +362,24 @@ for row in range(TAIL_UNITS):
     # one implant over the row, as the units stand closer than its spacing
     box("nsdm", TAIL_X1, y0 - 0.13, TAIL_X2, y0 + TAIL_FINGER_W + 0.13)
 
-for name in WELLS:
-    net = well_nets(name)["source"]
-    centre = sources[net]
-    lowest = None
-    for y0 in tail_rows:
-        d_y = tail_unit(centre, y0)
-        via2(centre, d_y)
-        lowest = d_y
-    vertical3(centre, lowest, SOURCE_Y)
-    via2(centre, SOURCE_Y)
+well_x = {name: sources[well_nets(name)["source"]] for name in WELLS}
+for slot, name in enumerate(WELLS):
+    centre = well_x[name]
+    mirror = well_x[WELLS[-1 - slot]]
+
+    # own unit, straight down from the well's source track
+    d_y = tail_unit(centre, tail_rows[0])
+    vertical3(centre, d_y, SOURCE_Y)
+    for y in (d_y, CROSS[name], SOURCE_Y):
+        via2(centre, y)
+
+    # unit under the mirror well, its riser on the side nearer the row's centre
+    drop = mirror + (TAIL_DROP if mirror < centre else -TAIL_DROP)
+    track(CROSS[name], min(centre, drop) - 0.25, max(centre, drop) + 0.25)
+    d_y = tail_unit(mirror, tail_rows[1])
+    vertical3(drop, d_y, CROSS[name])
+    for y in (d_y, CROSS[name]):
+        via2(drop, y)
 
 # tail supply and gate at the row ends
 vss_x = TAIL_X1 + 0.3
