@@ -20,11 +20,19 @@ The rest of the gain error comes from the tails. At ss_cold and incm 0.7 V the d
 
 The response sat near 0.7 from 60 to 130 MHz, so its -3 dB point (77 to 95 MHz at tt, 155 to 192 MHz at ss_cold with the wells in) lay far above the 44 to 52 MHz of T/(1+T) from the loop bench. There were three causes. The direct quad saw the pins at once while the cross-coupled quad saw the taps through their pole, so each direct gate now sees its pin through a replica of the tap, four 2 kohm segments in parallel to a node G, which carries no DC current. The Miller nulling resistor put the loop's left-half-plane zero near 85 MHz (70 MHz at ss_cold), where it flattened T, so it is now 0.65 kohm and the zero sits near 180 MHz. The third cause remains: at the knee each direct pair's source node carries enough capacitance to add a lead term, and with ideal tails ss_cold agrees within 2 to 7 %. After the repair the -3 dB point lies within 6 % of T/(1+T) at tt and 19 % at ss_cold (0.7, 1.0), where it reads 59.0 MHz against 49.6 MHz (schematic). The smaller nulling resistor costs the common-mode loop about 4 deg at ss_cold (0.7, 0.8).
 
+### Offset was set by the input pairs and the fold sources
+
+Pair 2-3 read 8.38 mV at 3 sigma at ss_hot against 8 mV (offset, 30 samples, schematic). To find the contributors, each group's mismatch was run alone in a scratch copy, with `mult=1e6` on every device outside the group, which in the kit's models scales only the mismatch draw. Over the six pairs at ss_hot the input pairs gave 3.9 to 6.3 mV, the fold sources 3.4 to 4.5, the fold sinks and NMOS cascodes 2.0 to 3.0, the tails 0.7 to 0.8 and RF with RG 0.2, and the output stage, common-mode loop and bias less than 0.05. Three larger sizes were tried. Input devices at 90/2 with sources at 91/3.5 gave 6.82 mV, but the drawing failed DRC at that length and quad_balance read 1.135 %. Input devices at 180/1 with sources at 91/3.5 gave 6.45 mV, and input devices at 270/1 with sources at 78/3 gave 5.97 mV, but both missed the wakeup row at ss_cold (305.5 and 342.3 ns), because the input gate area itself slows wake-up at incm 1.2 V. The input devices are now 180/1 and the fold sources 78/3 at the same W/L as before, with the PB replicas copied. The row is then met at every corner, 5.88 mV at worst (pair 3-4, ff_hot, extracted). The wider input devices also lower the direct pairs' gate-source voltage, which gives their tails about 20 mV more headroom at incm 0.7 V.
+
 ## Layout of the input stage
 
 ### The deep n-well's VDD connection was invisible to LVS
 
 With nothing in the block tied to VDD, netgen matched a drawing whose ring had no VDD contact at all, because the well junction is extracted as capacitance only. A 1 um2 p+ diode (diode_pd2nw_05v5) from VSS into the ring gives VDD a device terminal in both the schematic and the drawing, and the same trial then fails with the port lacking its diode cathode.
+
+### Tail gradients reached the gain
+
+The gain follows each pair's own gm_D/gm_B, so it follows the currents of that pair's two tails, and the first drawing placed each tail under its own well, up to 243 um from its partner's. A threshold gradient of 1 mV/mm across the tails would then give about 0.5 % on that pair's share of the gain at ss_cold (hand estimate, tail gm/Id of 9.8 /V). The second tail row now holds, under every slot, the unit of the pair at the mirror slot, so each tail's two units sit at mirror slots and its centroid lies at the row's centre, like the wells'. The longer source tracks add 6 to 31 fF to each source node, mostly coupling between neighbouring tracks. The kit's models carry no gradient, so no run shows the case.
 
 ### Floating dummies
 
