@@ -92,6 +92,12 @@ NC, ABN and NCM were first sourced from mirrors of PB, which only conduct once P
 
 In power-down the tails sit in triode with their drains at VSS. As the input pairs wake, their sources rise by up to 0.75 V, and half the tails' channel charge lands on NTAIL. NTAIL rose by about 60 to 110 mV, and the 20 uA IBIAS diode alone needed about a microsecond to pull back its 50 pF of gates. PB, PC and the output common mode followed it, and PC is the most sensitive because its replica sets A as VDD minus I times R. Smaller tail devices did not help, since the kick scales with the same area as the capacitance, and the shorter upper device cost the function row 2 mV. NTAIL now has a follower of the IBIAS pin while enabled, with a low-threshold pair and 320 uA, and a 50 kohm resistor keeps NTAIL on the pin in power-down. PB now settles in about 165 ns at tt.
 
+## Operating point
+
+### The operating-point search still folds on the extracted stage
+
+With the hold gone, the schematic macro finds every operating point through gmin stepping, but with the extracted input stage the function runs at ss_cold, and a few at tt and ff_cold, fail gmin and source stepping and finish through ngspice's transient fallback. The extraction is the same circuit: each tail unit in ten fingers carries 18.22 uA against 18.46 uA for the schematic unit, with the same curve from 0.1 to 1.2 V. Both netlists share one fold in the search. On the way down in gmin the solution passes a state with every output at 1.68 V, HP and HN near 0, the fold node A collapsed onto the tails, the PMOS cascode off, CMC at 0.6 V with the sinks off and the wind-up clamp on. There HP and HN keep no DC path but the solver's own conductance, and leaving the state is a jump. The extraction has 1,158 nodes against 292, three internal body nodes to every finger, and the gmin current into them (about 290 uA at 1 uS, 93 uA of it on the input fingers' bodies) keeps A collapsed to a lower gmin, where the jump fails. In source stepping the same state is real: at 0.7 of the supplies PB sits at 0.03 V, the standard-threshold fold sources cannot cover the tails, and regulation returns between 0.75 and 0.8 of the supplies. Three repairs were tried on hand copies at ss_cold (five points): a floor current into CMC of 3 to 30 uA left two to three points falling back, and 30 uA cost the loop its correction; removing the wind-up clamp left three; 20 to 50 uA more into each A left three to four. A DC path at HP and HN in every state of the common-mode loop, which keeps the fold's gain, is the direction not yet tried. The rows are unaffected: a run that falls back reaches the same operating point (5.80095 against 5.80096 mV in the one run compared at the first landing).
+
 ## Open findings
 
 - The closed-loop response has a shelf near 0.7 between about 60 and 130 MHz. Above about 60 MHz the F taps lose signal into the cross-coupled gates, so the cross-coupled quad no longer cancels the direct quad's extra input term and that term feeds forward. The step response rises to about 73 % within 4 ns and then settles with the loop. The -3 dB figure lies on the shelf, so it moves with small changes of the shelf's height.
