@@ -98,6 +98,10 @@ In power-down the tails sit in triode with their drains at VSS. As the input pai
 
 With the hold gone, the schematic macro finds every operating point through gmin stepping, but with the extracted input stage the function runs at ss_cold, and a few at tt and ff_cold, fail gmin and source stepping and finish through ngspice's transient fallback. The extraction is the same circuit: each tail unit in ten fingers carries 18.22 uA against 18.46 uA for the schematic unit, with the same curve from 0.1 to 1.2 V. Both netlists share one fold in the search. On the way down in gmin the solution passes a state with every output at 1.68 V, HP and HN near 0, the fold node A collapsed onto the tails, the PMOS cascode off, CMC at 0.6 V with the sinks off and the wind-up clamp on. There HP and HN keep no DC path but the solver's own conductance, and leaving the state is a jump. The extraction has 1,158 nodes against 292, three internal body nodes to every finger, and the gmin current into them (about 290 uA at 1 uS, 93 uA of it on the input fingers' bodies) keeps A collapsed to a lower gmin, where the jump fails. In source stepping the same state is real: at 0.7 of the supplies PB sits at 0.03 V, the standard-threshold fold sources cannot cover the tails, and regulation returns between 0.75 and 0.8 of the supplies. Three repairs were tried on hand copies at ss_cold (five points): a floor current into CMC of 3 to 30 uA left two to three points falling back, and 30 uA cost the loop its correction; removing the wind-up clamp left three; 20 to 50 uA more into each A left three to four. A DC path at HP and HN in every state of the common-mode loop, which keeps the fold's gain, is the direction not yet tried. The rows are unaffected: a run that falls back reaches the same operating point (5.80095 against 5.80096 mV in the one run compared at the first landing).
 
+## Corner crossings
+
+The function testbench, which exercises every block, was run once outside CI at four crossings of the specification's ranges, with the extracted input stage, from a scratch configuration with these corners: fast devices at 105 C on 1.71 V with low R and C, slow devices at -40 C and at 105 C on 1.71 V with low R and C, and fast devices at -40 C on 1.89 V with high R and C. The worst error over the four (incm, vocm) points was 2.00, 3.36, 2.12 and 3.26 mV against 5 mV, and the smaller output-device current at rest was at least 186 uA (at the slow, cold, low-passive crossing). No block stopped working there. Four of the twenty runs took the transient fallback of the previous section.
+
 ## Open findings
 
 - The closed-loop response has a shelf near 0.7 between about 60 and 130 MHz. Above about 60 MHz the F taps lose signal into the cross-coupled gates, so the cross-coupled quad no longer cancels the direct quad's extra input term and that term feeds forward. The step response rises to about 73 % within 4 ns and then settles with the loop. The -3 dB figure lies on the shelf, so it moves with small changes of the shelf's height.
