@@ -33,9 +33,10 @@ xmslow1 YS AVG SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.5
 xmslow2 X VOCM SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * low threshold, so the pair keeps its drain headroom at ss_cold and vocm 1.0; l=4 for a gain
-* of about 120 at x, and about the drivers' current density, so x balances close to ys
-xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* of about 120 at x. w=55 puts ys amid the corners' balance values of x (about 50 mV apart
+* at each end), because the wake-up hold below releases x from ys.
+xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 * 2 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
 * ys rather than on a supply because both are pulled to vdd in power-down, so it wakes
 * with the zero volts it holds in balance. More capacitance buys phase margin but slows
@@ -65,6 +66,23 @@ xmtripon TRIPLOW PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * sinks the 20 uA of the slow tail with trip near vss; l=1 rather than 0.5, because the
 * stronger clamp sent the operating point search at ss_cold into the transient fallback
 xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wind-up hold
+* after a release from power-down at high input common mode the fold nodes take about 150 ns
+* to charge, and the outputs sit far above vocm meanwhile with the fast path cut off. While the
+* fast path carries under about 40 % of its balance current, x is tied to ys, so the slow path
+* cannot wind up on a saturated plant. The tie only adds current in the sense that pulls the
+* outputs back, so it has no second stable state, and in balance it is open.
+* a transmission gate, because at ss_cold a lone pmos does not conduct with x and ys near 0.9 V
+xmhold X HOLD YS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmholdpass X FASTB YS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* a fifth of one fast driver into 500 kohm
+xmfastcopy FASTON YF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfast FASTON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xmbufp FASTB FASTON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbufn FASTB FASTON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdp HOLD FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdn HOLD FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink line diode
 * copies of the fold sinks at 30 uA, 0.82 mS puts the cmc pole near 90 MHz
