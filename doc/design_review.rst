@@ -2,9 +2,14 @@ Design review
 =============
 
 The plan was reviewed twice before any circuit existed, each time by reading and hand
-calculation against the specification and the kit's model files. The table keeps every
-case that held, the fix taken, and the run that covers it. Results name the run that made
-them. All of them come from the schematic, because no block is drawn yet.
+calculation against the specification and the kit's model files (R1 to R11 and S1). The
+first landing was then measured and reviewed (L1 to L8), the repairs proposed for it were
+reviewed (L9 to L13), and the changed, drawn input stage was reviewed once more by reading,
+hand calculation and single runs (C1 to C5). The table keeps every case that held, the fix
+taken, the run that covers it and its result. "The sign-off run" is ``make check`` on a
+clean clone, which runs ``signoff run`` on both configurations and simulates the extracted
+input stage in every testbench of the macro. "The schematic sweep" is ``signoff sim`` of
+every testbench with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +30,8 @@ them. All of them come from the schematic, because no block is drawn yet.
        because every NMOS bulk is at VSS, so the 0.5 % aim is not reached.
      - function at the four (incm, vocm) points; ac prints each difference's
        low-frequency gain
-     - Open. ``signoff run`` gives 1.41 mV at the typical point and 4.07 mV at worst at
-       tt, but 5.79 mV at ss_cold (0.7, 0.8) against 5 mV. The ac bench shows
-       low-frequency gains of 0.97 to 1.03 at tt.
+     - Closed by the isolated wells of L2. The sign-off run gives 1.10 mV at the typical
+       point and 3.45 mV at worst (ss_cold (1.2, 0.8)), and gains of 0.984 to 1.016.
    * - R2
      - Every pair carries the full difference of its two wires and is fully steered at
        about 160 mV, so HD3 at 0.8 Vpp is far from -45 dBc.
@@ -35,23 +39,23 @@ them. All of them come from the schematic, because no block is drawn yet.
      - None within this input stage. Degeneration would multiply tail mismatch into
        offset. The linear range of about 100 mV between any two wires is stated.
      - hd3 at tt
-     - As expected, ``signoff run`` gives -16.5 dBc at tt with the output clipping
-       (stretch row, printed).
+     - As expected, the sign-off run gives -17.9 dBc at tt with the output clipping
+       (stretch row, printed). The run at 0.3 Vpp was not made.
    * - R3
      - The twelve tails were left out of the offset budget.
      - Blocks offset
      - Tails of 160 um2 (two 20/4 units each).
      - offset, 30 seeds
-     - Open. ``signoff run`` gives 8.3 mV at 3 sigma for pair 2-3 at ss_hot against
-       8 mV. The other pairs hold, the worst at 7.6 mV.
+     - Closed with L8. The sign-off run gives 6.27 mV at 3 sigma at worst (pair 1-3,
+       ss_hot).
    * - R4
      - The ac bench took -3 dB points of differences that its drive never excites.
      - Blocks bandwidth
      - A drive on IN1, IN2 and IN3 in turn, and for each only the three differences it
        excites, each against its own low-frequency value. A failed measure fails the run.
      - ac
-     - Closed. Nine figures per run, equal at tt. The lowest bandwidth in ``signoff run``
-       is 48.6 MHz at ss_hot.
+     - Closed. Nine figures per run, each printed and judged. The lowest bandwidth in the
+       sign-off run is 30.1 MHz at ss_hot.
    * - R5
      - The bias lines that the offset sizes load cannot wake within 300 ns.
      - Blocks wakeup
@@ -60,38 +64,39 @@ them. All of them come from the schematic, because no block is drawn yet.
        while enabled, because the tails give back about 70 mV of charge onto it at release.
        The common-mode loop's slow path is held from winding up while its fast path is cut off.
      - wakeup at the four (incm, vocm) points, PB and CMC settling printed beside it
-     - Closed. ``signoff run`` gives at most 223 ns over every corner and point, with PB
-       and CMC settling printed beside each figure.
+     - Closed again after L9 and L8 moved it. The sign-off run gives 291.7 ns at worst
+       (ss_hot (1.2, 0.8)), with PB, CMC and the slow node's settling printed beside it.
    * - R6
      - IBIAS had no legal power-down state.
      - Can falsify pd_current
      - The IBIAS diode conducts in power-down and only lines that carry VDD current are
        gated. The pdcurrent bench prints V(IBIAS) and the signed VDD current.
      - pdcurrent at ff_hot
-     - Closed. 2.37 uA drawn from VDD with IBIAS at 0.70 V (``signoff run``).
+     - Closed. 2.42 uA drawn from VDD at ff_hot in the sign-off run.
    * - R7
      - The common-mode loop has a stable state with every output at VSS.
      - Blocks startup and wakeup
      - The common-mode loop can drive each sink to between 424 and 702 uA, seven to twelve
        times nominal, in its block testbench.
      - startup and wakeup at the four (incm, vocm) points, every node from 0 V in startup
-     - Closed. In ``signoff run`` the outputs recover in every start-up run, the slowest
-       in 457 ns at ss_cold.
+     - Closed. The slowest start-up in the sign-off run is 496 ns (ss_cold (1.2, 0.8)),
+       and the forced start-up of L3 recovers in at most 531 ns.
    * - R8
      - A plain common-mode pair leaves the output average about 5.6 mV off VOCM.
      - Blocks function
      - A slow integrating path gives the common-mode loop a DC gain of 24 to 38 ahead of
        the CMC line, beside a fast path that sets the loop gain near crossover.
      - function, mean term printed apart
-     - Open in part. The mean term is at most 0.65 mV at every other corner, but
-       1.42 mV at ss_cold (0.7, 1.0) against the 1 mV aimed at (``signoff run``).
+     - Closed with L10. The slow path's gain is 114 to 130 at ss_cold, and the mean term is
+       at most 1.25 mV (ff_hot (1.2, 1.0)) in the sign-off run, within the function row.
    * - R9
      - The bandwidth formula ignored the output stage's low gain into RF and RG.
      - Costs margin on bandwidth and model agreement
      - Cc sized against Ceff. The output stage's gain into its load is about 11 with
        250 uA class-AB quiescent current, so Ceff is about 1.1 Cc.
      - ac, and later the model at every corner
-     - Closed for the schematic. The typical point gives 76 MHz. The model is not built.
+     - Closed for the transistors. The lowest bandwidth in the sign-off run is 30.1 MHz
+       (ss_hot) and 40.3 MHz at tt. The model is not built.
    * - R10
      - A crossover chosen at tt leaves 45 deg at ff_cold, and the fold-node pole was not
        budgeted.
@@ -99,14 +104,14 @@ them. All of them come from the schematic, because no block is drawn yet.
      - The Miller capacitors and nulling resistor were sized with the transconductance of
        ff_cold in the single-channel testbench, where the margin is 84 deg.
      - loop at the four (incm, vocm) points, every crossover printed
-     - Closed for the schematic. The lowest margin in ``signoff run`` is 48.1 deg, in the
-       common-mode loop at ss_cold (0.7, 0.8). The differential loops keep 65 deg or more.
+     - Closed. The lowest margin in the sign-off run is 53.7 deg (common mode, ss_cold
+       (0.7, 0.8)); the differential loops keep 54.8 deg or more (ff_cold).
    * - R11
      - The power budget counted the tail current twice.
      - Cosmetic
      - Corrected in the budget.
      - power at tt
-     - Closed. 4.38 mW at tt (``signoff run``).
+     - Closed. 4.44 mW at tt in the sign-off run.
    * - S1
      - With standard-threshold PMOS at ss_cold and 1.71 V, the floating class-AB control
        has no headroom. ABP must sit two PMOS gate-source voltages below VDD, and HP and
@@ -118,7 +123,159 @@ them. All of them come from the schematic, because no block is drawn yet.
        leakage into the tails was the largest power-down current.
      - The project's own row class_ab_idle, the smaller output-device current at rest
        at every corner, at least 100 uA; pdcurrent at ff_hot
-     - Open in part. The class-AB control works at every corner, and pd_current is
-       2.37 uA. At ss_cold ABP sits only 79 mV above VSS, so its sink is in triode and
-       the output devices carry 189 and 145 uA instead of about 250 at (0.7, 0.8).
-       class_ab_idle gives 153 uA at ss_cold at the default point.
+     - Closed with L4 and L5. class_ab_idle gives 186 uA at worst (ss_cold) in the
+       sign-off run, and pd_current 2.42 uA.
+   * - L1
+     - ``compose`` over measured values reads a negative value as a minus sign, so function
+       printed 4.91 mV where the largest error was 1.64 mV and ac printed gain_min 0.79
+       where every gain was 0.974.
+     - Falsifies function and gain figures
+     - No worst is picked inside ngspice. function, range and ac print every error, gain
+       error and -3 dB point under the row's figure name, and signoff judges each one. Each
+       post script that picks a worst has a test with mixed signs in both orders.
+     - function, ac, range; tests/test_harmonics.py and tests/test_loopgain.py
+     - Closed. 35 tests pass. The mean error of 1.42 mV read at ss_cold (0.7, 1.0) was this
+       fault, the sum of -0.627 and -0.605 mV.
+   * - L2
+     - The gain followed the common modes (0.973 to 1.031 over the box) because the quads'
+       bodies sat at VSS while their sources sat up to 0.2 V apart; function missed at
+       ss_cold.
+     - Blocks function
+     - Each pair in its own p-well in deep n-well with its body on its sources, and a VDD
+       port on floquad_input for the well. Larger self-cascode tails were tried three times
+       and cost common-mode margin at the knee of the tails (doc/notes.md), so the landed
+       tails are kept.
+     - The own row gain_error (at most 2 %), every corner and point; function
+     - Closed at 2 %. The sign-off run gives 1.58 % at worst (ss_hot (1.2, 0.8)) and
+       function 3.45 mV. The 1 % aim is not met and needs tails with more headroom than
+       incm 0.7 V leaves.
+   * - L3
+     - The operating point needed gmin stepping, ``itl1=1000`` and in 73 of 355 runs the
+       transient fallback; the hold had a second stable state with the outputs 0.57 V high.
+     - Blocks start-up and trust in every figure
+     - ``itl1`` removed. The hold replaced by a clamp that cannot latch, and later by a tie
+       of the slow node while the fast path is cut off (L9). A testbench starts the macro
+       with its outputs and the common-mode loop's nodes forced to either rail.
+     - The own row recovery (at most 1000 ns), every corner and point
+     - Closed for the second state: recovery is 531 ns at worst in the sign-off run. The
+       fallback remains, see L11.
+   * - L4, L5
+     - At ss_cold (0.7, 0.8) ABP sat 79 mV above VSS with its sink in triode, the output
+       devices idled at 145 to 189 uA, and the common-mode margin was 48.1 deg.
+     - Costs margin on phase margin and class_ab_idle
+     - The floating PMOS and its replicas each in their own n-well with the body on the
+       source. The loop testbench prints the gain margin beside each phase margin.
+     - function prints ABP; loop; class_ab_idle
+     - Closed. ABP sits at 190 mV at ss_cold in the sign-off run, class_ab_idle is 186 uA,
+       and the common-mode margin 53.7 deg with 14 dB of gain margin (55 deg aimed at on
+       the schematic, 56.1 deg there).
+   * - L6
+     - The closed-loop response held a shelf near 0.7 from 60 to 130 MHz, so its -3 dB
+       point was not the loop's.
+     - Costs margin on model agreement
+     - Each direct gate sees its pin through a replica of the tap (four 2 kohm segments to
+       G). The nulling resistor went from 1.2 to 0.65 kohm, which moves the loop's zero
+       from about 70 to 180 MHz at ss_cold. The larger Miller capacitors of C1 complete it.
+     - ac against T/(1+T) from loop's return ratio at the same corner and point
+     - Closed. In the sign-off run the -3 dB point lies within 7.5 % of T/(1+T) at every
+       corner and point: tt (0.7, 0.8) 40.6 against 40.3 MHz, ss_cold (0.7, 1.0) 43.2
+       against 40.2, ss_hot (0.7, 0.8) 30.2 against 29.4, ff_cold (1.2, 1.0) 53.8 against
+       55.0, ff_hot (1.2, 1.0) 36.7 against 38.0 MHz. T/(1+T) was computed from each loop
+       run's tables with bench/loopgain.py's return ratio, outside CI.
+   * - L7
+     - A 100 mV single-wire step settled three times slower than a small one.
+     - Informative
+     - None within this input stage. function prints the 1 % settling of a 10 mV and a 100
+       mV step, and the README states them with the linear range.
+     - function
+     - Stated: at most 42 ns for 10 mV and 80 ns for 100 mV in the sign-off run.
+   * - L8
+     - The six pairs' 3 sigma offset spread from 6.6 to 8.3 mV, worst at ss_hot.
+     - Blocks offset
+     - Contributors found group by group (doc/notes.md). Input devices doubled to 180/1 and
+       fold sources enlarged to 78/3 at the same W/L; larger input devices missed wake-up.
+     - offset, 30 seeds, every corner
+     - Closed. 6.27 mV at worst in the sign-off run (pair 1-3, ss_hot).
+   * - L9
+     - Without the hold a finite-gain slow path rails as the integrator did and wakes in
+       about 350 ns.
+     - Blocks wakeup
+     - A clamp of the slow node with no positive feedback, then a tie of the slow node to
+       its mirror diode while the fast path carries less than about 40 % of its balance
+       current, which is open at balance.
+     - wakeup at every corner and point, the slow node's settling printed
+     - Closed. 291.7 ns at worst in the sign-off run.
+   * - L10
+     - A slow-path gain of 20 leaves the output mean 1.7 to 2.7 mV off VOCM at ss_cold.
+     - Costs margin on function
+     - Low-threshold slow loads and drivers.
+     - loop prints slow_gain; function prints mean_mv
+     - Closed at ss_cold, with a gain of 114 to 130. The narrower slow loads of L9 leave
+       the mean 1.25 mV off at ff_hot (1.2, 1.0) in the sign-off run, beyond the 1 mV aimed
+       at and within the function row.
+   * - L11
+     - The transient fallbacks had another cause than the hold.
+     - Trust in every figure
+     - The cause was traced to a state the search passes, with HP and HN floating while A
+       collapses and the sinks are off (doc/notes.md). Three repairs were tried on hand
+       copies, and keepers on HP and HN cleared ss_cold and tt before the wake-up tie was
+       added, but not after.
+     - The sign-off run's notes
+     - Open. 123 of 419 runs on the extraction and 7 of 419 on the schematic fall back.
+   * - L12
+     - The body tie lowers gm1 by 5 to 7 %.
+     - Costs margin on offset and bandwidth
+     - Carried in the offset sizes of L8 and the bandwidth budget.
+     - offset; ac at ss_hot
+     - Closed. Offset 6.27 mV and bandwidth 30.1 MHz at ss_hot in the sign-off run.
+   * - L13
+     - The common-mode margin needs a pole-by-pole budget.
+     - Costs margin on phase margin
+     - Budget at ss_cold (0.7, 0.8) on the schematic: fast path 6.4 deg, slow-path lag zero
+       at 2.95 MHz 14.0 deg, CMC node 5.9 deg, output pole and fold about 5 deg. A lag zero
+       at 1.41 MHz gave 66 deg but missed wake-up, so 2.95 MHz is kept.
+     - loop at ss_cold with gain margin
+     - Closed at 45 deg, 53.7 deg in the sign-off run; the 1.5 MHz lag zero aimed at is not
+       met.
+   * - C1
+     - At the review's point the common-mode margin at ss_cold (0.7, 0.8) was 45.35 deg on
+       the extraction, and 44.86 deg with the p-well junction at the model's 106 fF instead
+       of Magic's 68 fF. The doubled input devices of L8 then took the differential margin
+       at ff_cold to 41 deg.
+     - Blocks phase margin
+     - Miller capacitors from 21 to 25 um squares. Magic's p-well junction runs about 1.5
+       times under the model at the operating bias, which the margin must carry.
+     - loop at every corner and point
+     - Closed. 53.7 deg (common mode, ss_cold) and 54.8 deg (differential, ff_cold) in the
+       sign-off run.
+   * - C2
+     - At ss_cold (0.7, 0.8) with two wires 50 mV above and two below the pin common mode,
+       one direct pair's tail left the knee and the error reached 5.73 mV.
+     - Blocks function within the stated range
+     - The doubled input devices of L8 lower the pairs' gate-source voltage and give the
+       tails about 20 mV more headroom. A testbench and an own row cover the case.
+     - The own row range (at most 5 mV), every corner and point
+     - Closed. 2.99 mV at worst in the sign-off run (ss_cold (1.2, 0.8)).
+   * - C3
+     - The closed-loop -3 dB point lay 15.6 % above T/(1+T) at ss_cold (0.7, 1.0).
+     - Costs margin on model agreement
+     - The larger Miller capacitors of C1 moved the crossover below the tails' lead term;
+       the netlist comment no longer claims more than the runs show.
+     - ac against loop, as L6
+     - Closed with L6, 7.5 % at worst.
+   * - C4
+     - The gain follows each pair's own tails, which sat under their own wells up to 243 um
+       from their partners', so a gradient of 1 mV/mm gives about 0.5 % on a pair's gain
+       share (hand estimate).
+     - Costs margin on gain error
+     - The second tail row holds, under each slot, the unit of the mirror slot's pair, so
+       each tail's centroid is the row's centre.
+     - The drawing; no run, as the models carry no gradient
+     - Drawn. DRC, LVS and quad_balance (0.80 %) pass in the sign-off run.
+   * - C5
+     - The nulling resistor's comment claimed differential margin it costs; the README
+       still described the shelf and the old ports.
+     - Documentation
+     - Comments and README corrected.
+     - Reading
+     - Closed.

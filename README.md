@@ -2,7 +2,7 @@
 
 Floquad is a four-wire receive amplifier macro for SKY130 with 1.8 V devices. It takes two twisted pairs of a CAT5 run as four wires and drives four outputs whose pairwise differences equal the input differences at a gain of +1, while the average of the outputs follows the VOCM pin. Ground shift that the cable carries as common mode does not reach the outputs. The input stage is a pair of quadifferential transconductors. A direct quad pair has its gates on the pins, and a cross-coupled quad pair has its gates on feedback taps halfway between each pin and its output. Each quad is six NMOS differential pairs, one for every pair of wires, each with its own tail.
 
-A step on one input alone moves its own output three times as far as each of the other three, in the opposite sign. The linear range is about 100 mV of difference between any two wires, because every pair carries the full difference of its two wires. Beyond it the pairs steer fully and a large step slews: a 10 mV single-wire step settles to 1 % in @SETTLE10@, a 100 mV step in @SETTLE100@ (function testbench, worst over corners and points, extracted input stage).
+A step on one input alone moves its own output three times as far as each of the other three, in the opposite sign. The linear range is about 100 mV of difference between any two wires, because every pair carries the full difference of its two wires. A 100 mV single-wire step steers three pairs to about 90 % and settles to 1 % in at most 80 ns, against 42 ns for a 10 mV step (function testbench, worst over corners and points, extracted input stage).
 
 Each input pair sits in its own p-well inside deep n-well with its body on its sources, so the direct quad, whose sources follow the pins, and the cross-coupled quad, whose sources follow the taps, keep equal transconductances over the common-mode range. Each direct gate sees its pin through a replica of the tap, four 2 kohm segments in parallel, so both quads see the same pole and the closed-loop response is the loop's own.
 
@@ -19,32 +19,40 @@ IBIAS, PD ─► bias ─► NTAIL NCM NC PB PC ABP ABN PDB
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, in the run named beside it. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C). "Worst" is the worst value over every corner and (incm, vocm) point that the row runs at.
+Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `make check` on a clean clone, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from `signoff sim` of every testbench with `--schematic`, where the input stage is its schematic without wire or well loads. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic | Extracted input stage | Status |
 |---|---|---|---|---|
-| Main function at tt, worst error of the six differences and of the average | at most 3 mV | 1.41 mV | tt | met |
-| Main function at every corner | at most 5 mV | 5.79 mV | ss_cold, incm 0.7 V, vocm 0.8 V | missed, pending |
-| Closed-loop differential bandwidth, 2 pF per output | at least 20 MHz | 48.6 MHz | ss_hot, (1.2, 0.8) | met |
-| Phase margin, differential and common-mode loops | at least 45 deg | 48.1 deg | ss_cold, (0.7, 0.8), common mode | met |
-| Rejection of 200 mVpp at 1 MHz, worst of 20 seeds | at least 45 dB | 51.8 dB | ff_cold | met |
-| Offset of any output pair, 3 sigma of 30 seeds | within 8 mV | 8.31 mV (pair 2-3) | ss_hot | missed, pending |
-| Wake-up to 1 % of final | at most 300 ns | 223 ns | ss_hot, (0.7, 0.8) | met |
-| Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 457 ns | ss_cold, (0.7, 0.8) | met |
-| Enabled power | at most 11 mW | 4.38 mW | tt | met |
-| Power-down current, IBIAS applied | at most 10 uA | 2.37 uA | ff_hot | met |
-| Smaller output-device current at rest, channel 1 (the project's own row) | at least 100 uA | 153 uA | ss_cold | met |
-| Bandwidth of the model against the transistors | at most 15 % | none | | the model is not built, pending |
-| HD3 at 10 MHz, 0.8 Vpp (stretch) | at most -45 dBc | -16.5 dBc | tt | missed, expected |
-| Bandwidth at tt (stretch; extracted input stage wanted) | at least 35 MHz | 76.0 MHz | tt | met on the schematic |
+| Main function at tt, worst error of the six differences and of the average | at most 3 mV | 1.10 mV | 1.10 mV | met |
+| Main function at every corner | at most 5 mV | 3.41 mV, ss_cold (1.2, 0.8) | 3.45 mV, ss_cold (1.2, 0.8) | met |
+| Closed-loop differential bandwidth, 2 pF per output | at least 20 MHz | 28.9 MHz, ss_hot (0.7, 1.0) | 30.1 MHz, ss_hot (0.7, 1.0) | met |
+| Phase margin, differential and common-mode loops | at least 45 deg | 56.1 deg, ss_cold (0.7, 0.8) | 53.7 deg, ss_cold (0.7, 0.8), common mode | met |
+| Rejection of 200 mVpp at 1 MHz, worst of 20 seeds | at least 45 dB | 51.5 dB, ff_cold | 50.6 dB, ff_hot | met |
+| Offset of any output pair, 3 sigma of 30 seeds | within 8 mV | 7.37 mV (pair 1-2), ss_hot | 6.27 mV (pair 1-3), ss_hot | met |
+| Wake-up to 1 % of final | at most 300 ns | 337 ns, ss_hot (0.7, 0.8) | 292 ns, ss_hot (1.2, 0.8) | met on the extraction |
+| Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 494 ns, ss_cold (1.2, 0.8) | 496 ns, ss_cold (1.2, 0.8) | met |
+| Enabled power | at most 11 mW | 4.45 mW | 4.44 mW | met |
+| Power-down current, IBIAS applied | at most 10 uA | 2.42 uA | 2.42 uA | met |
+| Bandwidth of the model against the transistors | at most 15 % | none | none | the model is not built, pending |
+| Smaller output-device current at rest, channel 1 (own row) | at least 100 uA | 189 uA, ss_cold | 186 uA, ss_cold | met |
+| Gain error of every excited difference (own row) | at most 2 % | 1.49 %, ss_cold (1.2, 0.8) | 1.58 %, ss_hot (1.2, 0.8) | met |
+| Recovery from outputs and common-mode loop nodes forced to either rail (own row) | at most 1000 ns | 523 ns, ss_hot (0.7, 0.8) | 531 ns, ss_hot (0.7, 0.8) | met |
+| Two wires 50 mV above and two below the pin common mode (own row) | at most 5 mV | 2.95 mV, ss_cold (1.2, 0.8) | 2.99 mV, ss_cold (1.2, 0.8) | met |
+| HD3 at 10 MHz, 0.8 Vpp (stretch) | at most -45 dBc | -17.4 dBc | -17.9 dBc | missed, expected |
+| Bandwidth at tt (stretch) | at least 35 MHz | 39.1 MHz | 40.3 MHz | met |
+| Balance of the two quads' transconductances, input stage alone (own row, `signoff/floquad_input.toml`) | at most 1 % | | 0.80 %, ss_hot (1.2, 0.8) | met |
 
-The figures come from `signoff run signoff/floquad.toml` on the schematic, which `make check` runs. The planted fault `tests/faults/b_pair_direct.patch`, which wires the cross-coupled pair (1,2) direct, is caught by the main-function row at tt.
+The schematic misses wake-up at ss_hot because the schematic of the drawn stage carries none of the well and wiring capacitance, which the extraction adds and which the common-mode loop's wind-up tie was sized against. The sign-off judges the extraction.
 
-The closed-loop response has a shelf near 0.7 between about 60 and 130 MHz, where the cross-coupled quad's taps lose signal and the direct quad's extra input term feeds forward. A step therefore rises to about 73 % within 4 ns and settles with the loop after that. The bandwidth figure lies on the shelf.
+The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro ends in SIGNOFF OPEN, with only the model's row open. Both planted faults are caught by the main-function row at tt: `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing.
+
+At the cold corners and in some mismatch seeds, 123 of the 419 runs of the macro on the extraction (7 of 419 on the schematic) reach their operating point only through ngspice's transient fallback, which the sign-off notes. The figures of those runs agree with a true operating point where compared, and `doc/notes.md` records the cause as far as it is known.
+
+The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A single-wire step settles to 1 % in at most 42 ns for 10 mV and 80 ns for 100 mV (function testbench, extraction), which is the linear range of about 100 mV between any two wires at work.
 
 ![Closed-loop response and step at tt](doc/response_tt.png)
 
-The plot is drawn by `make plots` (`doc/plots.py`, which needs matplotlib from `doc/requirements.txt`) from the tt runs of the ac and function testbenches, on the schematic.
+The plot is drawn by `make plots` (`doc/plots.py`, which needs matplotlib from `doc/requirements.txt`) from the tt runs of the ac and function testbenches, with the extracted input stage.
 
 Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -75,7 +83,7 @@ Each block is one subcircuit in `circuit/`. The input stage is also drawn, and e
 
 ## Layout
 
-`layout/floquad_input.py` draws `floquad_input` with klayout.db into `build/layout/floquad_input.gds` (`make layout`). The twelve pairs sit in a row of p-wells in one deep n-well, parted by n-well strips and ringed by a tapped n-well on VDD. Inside each well the pair's two devices are interdigitated ABBA in four fingers each, with a dummy gate at each end. The well order B23 D12 B14 D34 D13 D24 B24 B13 B34 D14 B12 D23 puts every direct pair at the mirror slot of its cross-coupled pair, so both quads share the row's centre. The tails sit in two rows below their wells, and the 34 resistor segments (RD RD RG RF RF RG RD RD for each channel, a dummy at each end) in a row above them. Tracks are straight metal2 runs across the cell with metal1 and metal3 drops, and the ports are labelled on metal in the top cell. The cell measures @AREA@ and is clean in Magic's and KLayout's DRC and matched by netgen in `signoff run signoff/floquad_input.toml`.
+`layout/floquad_input.py` draws `floquad_input` with klayout.db into `build/layout/floquad_input.gds` (`make layout`). The twelve pairs sit in a row of p-wells in one deep n-well, parted by n-well strips and ringed by a tapped n-well on VDD. Inside each well the pair's two devices are interdigitated ABBA in eight fingers each, with a dummy gate at each end. The well order B23 D12 B14 D34 D13 D24 B24 B13 B34 D14 B12 D23 puts every direct pair at the mirror slot of its cross-coupled pair, so both quads share the row's centre. The tails sit in two rows below the wells, each pair's second unit under the mirror slot so that each tail's centroid is the row's centre too, and the 34 resistor segments (RD RD RG RF RF RG RD RD for each channel, a dummy at each end) in a row above them. Tracks are straight metal2 runs across the cell with metal1 and metal3 drops, and the ports are labelled on metal in the top cell. The cell measures 55,980 um2 and is clean in Magic's and KLayout's DRC and matched by netgen in `signoff run signoff/floquad_input.toml`.
 
 ![The drawn input stage](doc/floquad_input_layout.png)
 

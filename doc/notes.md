@@ -78,6 +78,10 @@ The hold of the slow path was a comparator inside the loop. With every source sc
 
 With VOCM at 1.0 V at ss_cold the slow pair ran out of headroom and its gain fell to 24 to 38. Low-threshold loads (80/4) and drivers (two 8/1) give a slow-path gain of 114 to 116 at ss_cold and 53 to 72 at ff_hot (loop, schematic). The worst mean error of the outputs is 0.82 mV at ff_hot (1.2, 1.0) (function, schematic). The mean error of 1.42 mV that the review of the first landing read at ss_cold (0.7, 1.0) was the compose fault: the bench had printed the sum of the two mean errors, -0.627 and -0.605 mV.
 
+### Wake-up at incm 1.2 V missed once the input and fold sizes grew
+
+With the doubled input devices and the larger fold sources merged beside the new clamp, wakeup read 412 to 536 ns at incm 1.2 V at ss_hot and ss_cold (extracted). In power-down the tails hold A1 to A4 and the pairs' source nodes near 0 V, and after release the fold sources must charge them through the input devices, so from about 140 to 230 ns the PMOS cascodes pass nothing to HP while the sinks are already on. HP is pulled low and the output mean rises to 1.5 to 1.6 V, which no action of the common-mode loop can correct. Meanwhile the slow pair pushes its whole tail into the slow node X, and the clamp stops X only once the drivers are nearly off, 0.24 V past balance, from where the slow path walks back in about 500 ns. A tighter clamp gave 395 to 457 ns and a hold on a fixed RC timer after release gave 285 ns at ss_hot but 391 ns at tt. X is now tied to YS through a transmission gate while the fast path carries less than about 40 % of its balance current, sensed by a fifth-size copy of one fast driver into 500 kohm. The tie is open at balance and only pulls the outputs toward VOCM, so it has no second stable state, and it draws nothing in power-down. The slow loads are narrowed from 80 to 55 um so that the tie releases X near its balance at every corner. Wakeup then reads 291.7 ns at worst (ss_hot (1.2, 0.8)), but the output mean error at ff_hot (1.2, 1.0) rises from 0.64 to 1.26 mV, beyond the 1 mV aimed at (it is part of the function row, which holds). Loads of 65 and 70 um gave 0.97 and 0.85 mV but missed wakeup with 349 and 320 ns. The locked wakeup row is kept.
+
 ### The lag zero and wake-up pull against each other
 
 The slow node's capacitor sets the slow path's lag zero. With 4.4 pF the zero sat at 1.41 MHz and the common-mode margin at ss_cold (0.7, 0.8) was 66.3 deg, but the slow node then settled in about 110 ns, and wakeup read 346 ns at tt (1.2, 0.8) and 319 ns at ss_hot and ff_hot (0.7, 0.8), where the slow drivers carry only about 3 uA. With 2 pF the zero sits at 2.95 MHz, the margin is 58.6 deg and wake-up holds. The wakeup row is kept and the 1.5 MHz aim is not met.
@@ -102,10 +106,18 @@ With the hold gone, the schematic macro finds every operating point through gmin
 
 The function testbench, which exercises every block, was run once outside CI at four crossings of the specification's ranges, with the extracted input stage, from a scratch configuration with these corners: fast devices at 105 C on 1.71 V with low R and C, slow devices at -40 C and at 105 C on 1.71 V with low R and C, and fast devices at -40 C on 1.89 V with high R and C. The worst error over the four (incm, vocm) points was 2.00, 3.36, 2.12 and 3.26 mV against 5 mV, and the smaller output-device current at rest was at least 186 uA (at the slow, cold, low-passive crossing). No block stopped working there. Four of the twenty runs took the transient fallback of the previous section.
 
+### The doubled input devices cost differential margin at ff_cold
+
+With the input devices at 180/1 the cross-coupled gates load the taps twice as much, and together with the smaller nulling resistor the differential margin at ff_cold fell to 41 deg (loop, extracted). The Miller capacitors went from 21 to 25 um squares, which brings the crossover there from about 38 to 30 MHz and the margin to 54.8 deg. A 26 um square gave 57.6 deg but left the tt bandwidth at 36.7 MHz, close to the 35 MHz stretch row.
+
 ## Open findings
 
-- The closed-loop response has a shelf near 0.7 between about 60 and 130 MHz. Above about 60 MHz the F taps lose signal into the cross-coupled gates, so the cross-coupled quad no longer cancels the direct quad's extra input term and that term feeds forward. The step response rises to about 73 % within 4 ns and then settles with the loop. The -3 dB figure lies on the shelf, so it moves with small changes of the shelf's height.
-- At ss_cold the ABP line sits only 79 mV above VSS, where its NMOS sink is in triode, and the floating PMOS carries 10 uA instead of 30. The output devices then carry 189 and 145 uA instead of about 250 (operating point of the function run at ss_cold, (0.7, 0.8)).
-- The offset of pair 2-3 is 8.3 mV at 3 sigma at ss_hot and 8.2 mV at tt, against 8 mV.
-- The function row misses at ss_cold (0.7, 0.8) with 5.79 mV against 5 mV. The error is in the output differences, from the gm_D/gm_B ratio, not in the mean.
-- At the cold corners ngspice's DC operating point fails gmin and source stepping in 73 of the 355 runs that `signoff run` makes (ac, cmrr, function, loop and offset, mostly at ff_cold and ss_cold and in mismatch seeds), and its transient fallback finishes the operating point. Raising `itl1` to 1000 removed about two thirds of the failures before the slow-path hold was added. A nodeset of the outputs at VOCM and a 1 Tohm shunt on every node only moved the failures to other runs. In the one run compared, function at ss_cold (0.7, 0.8), the fallback and a true operating point found with gmin at 1e-11 gave 5.80095 and 5.80096 mV. In eight runs of offset at ff_cold that fell back in the sign-off run, the common-mode loop's hold was in its normal state, with G at 1.85 V and Z within 4 mV of X. The likely cause is the common-mode loop's DC gain of about 100 dB.
+All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
+
+- 123 of the 419 runs of the macro reach their operating point only through ngspice's transient fallback (ac 11 of 21, cmrr 32 of 100, function 9 of 25, loop 12 of 20, offset 51 of 150, range 8 of 20), against 7 of 419 on the schematic. See the section on the operating point.
+- The gain error is 1.58 % at worst, so the 1 % aimed at for later work needs tails with more headroom at incm 0.7 V.
+- The output mean sits 1.25 mV off VOCM at ff_hot (1.2, 1.0), beyond the 1 mV aimed at, because the slow loads were narrowed for wake-up.
+- The schematic alone misses wake-up with 337 ns at ss_hot (0.7, 0.8), because the schematic of the drawn stage carries no well or wiring capacitance. The extraction gives 292 ns.
+- Magic extracts the p-well to deep n-well junction at about two thirds of the kit's diode model at the operating bias (68 against 106 fF for each well), which costs about 0.5 deg of common-mode margin at ss_cold when corrected by hand.
+- The slow path's lag zero sits at 2.95 MHz rather than the 1.5 MHz aimed at, because a larger slow-node capacitor missed wake-up.
+- The drawn tails' 10 um fingers give about 1.1 % less transconductance than the schematic's single devices, while the IBIAS reference is drawn in no layout, so the tails run slightly below their schematic current.
