@@ -44,7 +44,7 @@ def main():
     right.legend(fontsize=8)
     right.grid(True, linewidth=0.3)
 
-    figure.suptitle("floquad at tt, schematic: closed-loop response and 100 mV step on IN1", fontsize=9)
+    figure.suptitle("floquad at tt, extracted input stage: closed-loop response and 10 mV step on IN1", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "response_tt.png")
     return 0
