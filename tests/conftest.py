@@ -2,5 +2,6 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
