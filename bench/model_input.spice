@@ -1,0 +1,44 @@
+floquad input stage transconductances for the error model
+.include model_setup.spice
+.include operating.spice
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vbench bench 0 {vdd}
+ibias bench ibias 20u
+
+* pins, outputs and fold nodes held at the macro's operating point
+vin1 in1 0 dc {in1} ac 0
+vin2 in2 0 {in2}
+vin3 in3 0 {in3}
+vin4 in4 0 {in4}
+vout1 out1 0 dc {out1} ac 0
+vout2 out2 0 {out2}
+vout3 out3 0 {out3}
+vout4 out4 0 {out4}
+va1 a1 0 dc {a1} ac 0
+va2 a2 0 {a2}
+va3 a3 0 {a3}
+va4 a4 0 {a4}
+
+xinput in1 in2 in3 in4 out1 out2 out3 out4 a1 a2 a3 a4 ntail vdd 0 floquad_input
+xbias ibias pd ntail ncm nc pb pc abp abn pdb vdd 0 floquad_bias
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+wrdata fold_currents.txt i(va1) i(va2) i(va3) i(va4) v(xinput.f1) v(xinput.f2) v(xinput.f3) v(xinput.f4)
+
+* one pin, then one output, then one fold node
+alter @vin1[acmag]=1
+ac dec 40 100k 1g
+wrdata from_pin.txt i(va1) i(va2) i(va3) i(va4) v(xinput.f1) v(xinput.f2)
+alter @vin1[acmag]=0
+alter @vout1[acmag]=1
+ac dec 40 100k 1g
+wrdata from_output.txt i(va1) i(va2) i(va3) i(va4) i(vout1) v(xinput.f1)
+.endc
+.end
