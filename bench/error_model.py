@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -104,13 +105,14 @@ def parameters(run):
     pull_output = drain_output[0] - drain_output[1]
     pull_pin = drain_pin[0] - drain_pin[1]
     differential, differential_rms = fm.fit_loop(frequency, transimpedance * pull_output[0],
-                                                 "differential loop")
+                                                 "differential loop", tolerance=math.inf)
     output_pull = fm.fit_section(frequency, pull_output, "outputs' pull", stop_hz=1.5e8)
     pin_pull = fm.fit_section(frequency, pull_pin, "pins' pull", stop_hz=1.5e8)
 
     # common-mode loop, opened at CMC
     _, common = read_table(run / "forward_common.txt")
-    common_loop, common_rms = fm.fit_loop(frequency, -common["v(cmc)"], "common-mode loop", floor=0.3, ceiling=30, zero=True)
+    common_loop, common_rms = fm.fit_loop(frequency, -common["v(cmc)"], "common-mode loop",
+                                          floor=0.3, ceiling=30, zero=True, tolerance=math.inf)
 
     # each tap's share of its pin, from the operating point
     point = read_table(run / "operating.txt", complex_columns=False)

@@ -110,6 +110,24 @@ The function testbench, which exercises every block, was run once outside CI at 
 
 With the input devices at 180/1 the cross-coupled gates load the taps twice as much, and together with the smaller nulling resistor the differential margin at ff_cold fell to 41 deg (loop, extracted). The Miller capacitors went from 21 to 25 um squares, which brings the crossover there from about 38 to 30 MHz and the margin to 54.8 deg. A 26 um square gave 57.6 deg but left the tt bandwidth at 36.7 MHz, close to the 35 MHz stretch row.
 
+## Error model
+
+### Two poles missed the common-mode loop's fast path
+
+The common-mode return ratio, opened at CMC in the model's forward testbench, turns its phase back up from -155 deg at 0.8 MHz to -104 deg at 10 MHz, because the fast path adds a zero between 1.3 and 2.7 MHz to the slow path's integrator. Two poles alone fitted it with an rms log error of 0.39. The model now fits two poles and that zero over the band where the return ratio falls from 30 to 0.3, which gives at most 0.10 (ff_hot) at the five corners.
+
+### The forward testbench without the drains overstated the bandwidth at ff_cold
+
+The first forward testbench drove the fold nodes with no input stage on them, so the drains' capacitance and the coupling between the fold nodes (31 fF from A1 to A2 in the extraction) were missing. Even with the measured responses used point by point, the model read 57.8 MHz at ff_cold against 52.5 MHz for the transistors. A second instance of the input stage now loads the fold nodes, with its pins and outputs held at the operating point, and the error at ff_cold fell to 5.3 %.
+
+### The outputs' pull lags the tap
+
+A single pole for the tap (176 to 234 MHz) left the model at 34.0 MHz against 40.5 MHz at ss_cold (16.1 %). The outputs' pull on the drains carries about twice the tap's phase at 40 MHz (-25 against -12.5 deg at ss_cold), from the right-half-plane zero of the cross-coupled devices' gate-drain capacitance, and the pins' pull leads it through the direct devices' own feedthrough. Each pull now has a first-order section whose zero may lie in either half-plane, fitted up to 150 MHz.
+
+### A shorted nulling resistor moves the bandwidth by less than the model row allows
+
+With the nulling resistor shorted in every output stage, the model still followed the transistors within 8.6 % at tt, because the right-half-plane zero sits well above the differential crossover. The common-mode fit, whose crossover is near 10 MHz, failed with an rms log error of 0.135 to 0.159 at the five corners. The fit error is therefore a row of its own (`model_fit`, at most 0.12), and the shorted resistor is a planted fault that this row catches.
+
 ## Open findings
 
 All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
