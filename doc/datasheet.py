@@ -228,7 +228,10 @@ def sources(values, models):
 
 
 def rewrite(datasheet, block, origin):
-    text = datasheet.read_text()
+    try:
+        text = datasheet.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {datasheet}: {error}") from error
     starts = list(START.finditer(text))
     if len(starts) != 1 or text.count(END) != 1 or text.index(END) < starts[0].end():
         raise DatasheetError(f"{datasheet} needs exactly one pair of table markers")
