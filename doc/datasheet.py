@@ -64,7 +64,7 @@ def parse_where(text, corners):
             "statistic": match["statistic"], "count": int(match["count"] or 0)}
 
 
-def read_values(path, specs, corners):
+def read_values(path, specs, corners, schematic="schematic"):
     """Values by row name, each a dict of value, corner, points, seed, statistic, count and source."""
     rows = {}
     try:
@@ -103,7 +103,8 @@ def read_values(path, specs, corners):
             raise DatasheetError(f"{where}: row {name} is judged on every sample, but the place is {place!r}")
         if spec.get("samples") and statistic != "worst" and (entry["seed"] or entry["statistic"] != statistic):
             raise DatasheetError(f"{where}: row {name} uses the {statistic}, but the place is {place!r}")
-        entry.update(value=value, source=SOURCES[netlist])
+        source = schematic if netlist == "schematic" else SOURCES[netlist]
+        entry.update(value=value, source=source)
         rows.setdefault(name, []).append(entry)
     for name, entries in rows.items():
         if len({entry["source"] for entry in entries}) > 1:
@@ -246,10 +247,12 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run's name, printed beside the table")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "floquad.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    # the sign-off marks a run schematic while any block is one, even with the input stage extracted
+    parser.add_argument("--schematic-as", default="schematic", help="source named for the schematic netlist")
     args = parser.parse_args(argv)
     try:
         specs, corners = load_config(args.config)
-        rows = read_values(args.values, specs, corners)
+        rows = read_values(args.values, specs, corners, args.schematic_as)
         models = read_models(args.model, corners)
         if not rows and not models:
             raise DatasheetError(f"{args.values} holds no value")
