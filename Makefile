@@ -5,8 +5,9 @@ CONFIG := signoff/floquad.toml
 CONFIGS := signoff/floquad_input.toml $(CONFIG)
 # the layout scripts need the klayout module, which the EDA install's own Python carries
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+JOBS ?= 3
 
-.PHONY: sim test layout check plots
+.PHONY: sim test layout check plots model
 
 # the whole macro at tt through the function testbench, on the extracted input stage
 sim: layout
@@ -22,9 +23,18 @@ layout:
 check: test layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# figures of the documents, from the tt runs of the ac and function testbenches and from the layout
+# figures of the documents, from the tt runs of the ac, function and offset testbenches, from the
+# model runs that `make model` leaves in build/model, and from the layout
 plots: layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
-	$(PYTHON) doc/plots.py
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out build/plots/offset -j $(JOBS)
+	OMP_NUM_THREADS=1 $(PYTHON) doc/plots.py
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/floquad_input.gds doc/floquad_input_layout.png
+
+# the error model at tt and over 20 mismatch seeds, then the figures beyond the transistor benches' reach;
+# numpy stays on one thread, as the many small solves of the responses run slower on more
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 --out build/model/seeds -j $(JOBS)
+	OMP_NUM_THREADS=1 $(PYTHON) model/records.py
