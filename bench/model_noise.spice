@@ -16,8 +16,7 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 set num_threads=1
 set filetype=ascii
 
-* ngspice 45 already moves noise from klu to sparse on its own; ask for
-* sparse outright so the solver does not hang on that fallback
+* noise runs on the sparse solver, not klu
 option sparse
 
 * referred to vs1, whose gain to out1-out2 is 3/4 + 1/4

@@ -157,7 +157,21 @@ def conditions(entries, corners):
     return ", ".join(words)
 
 
+def worst_per_run(spec, entries):
+    """One entry per run: a testbench may print a row's figure several times, and each run
+    counts with its worst against a one-sided limit."""
+    pick = max if spec.get("min") is None else min if spec.get("max") is None else None
+    if pick is None:
+        return entries
+    runs = {}
+    for entry in entries:
+        key = (entry["corner"], entry["points"], entry["seed"], entry["statistic"])
+        runs.setdefault(key, []).append(entry)
+    return [pick(group, key=lambda entry: entry["value"]) for group in runs.values()]
+
+
 def summarize(name, spec, entries, corners):
+    entries = worst_per_run(spec, entries)
     values = [entry["value"] for entry in entries]
     typical = [entry["value"] for entry in entries if entry["corner"] == TYPICAL]
     low, high = min(values), max(values)

@@ -6,8 +6,9 @@ calculation against the specification and the kit's model files (R1 to R11 and S
 first landing was then measured and reviewed (L1 to L8), the repairs proposed for it were
 reviewed (L9 to L13), and the changed, drawn input stage was reviewed once more by reading,
 hand calculation and single runs (C1 to C5). Building the error model showed four more
-cases (M1 to M4). The table keeps every case that held, the fix
-taken, the run that covers it and its result. "The sign-off run" is ``make check`` on a
+cases (M1 to M5). The table keeps every case that held, the fix
+taken, the run that covers it and its result. "The release run" is ``signoff run signoff/floquad.toml --release`` at commit 944c291.
+"The sign-off run" is ``make check`` on a
 clean clone, which runs ``signoff run`` on both configurations and simulates the extracted
 input stage in every testbench of the macro. "The schematic sweep" is ``signoff sim`` of
 every testbench with ``--schematic``.
@@ -286,25 +287,33 @@ every testbench with ``--schematic``.
      - Model
      - The common-mode loop is fitted with two poles and that zero, near its crossover.
      - model_fit row, every corner
-     - Met, 0.10 at worst (ff_hot), model bench on the extraction.
+     - Met, 0.0997 at worst (ff_hot), the release run.
    * - M2
      - The pins pull on the drains with less lag than the outputs do, through the devices'
        gate-drain capacitance, so the closed loop is not the gain times T/(1+T).
      - Model
      - Each pull has its own first-order section in the model.
      - model_agreement row, every corner
-     - Met, 5.7 % at worst (ss_cold), model bench on the extraction.
+     - Met, 5.72 % at worst (ss_cold), the release run.
    * - M3
      - The drains' capacitance at the fold nodes lowers the bandwidth by about 10 % at
        ff_cold, which a fold testbench without the input stage misses.
      - Model
      - The forward testbench loads the fold nodes with a second input stage.
      - model_agreement row at ff_cold
-     - Met, 5.3 %.
+     - Met, 5.34 %, the release run.
    * - M4
      - A shorted nulling resistor moves the model's bandwidth error by only 8.6 % at tt, so
        the bandwidth agreement alone would not show it.
      - Model
      - The fit error is its own row, and the shorted resistor is a planted fault.
      - model_fit row, fault nulling_resistor_shorted
-     - Caught in the fault check (see the notes).
+     - Caught in the release run's fault check (fit error 0.135 to 0.159).
+   * - M5
+     - Near 200 MHz the transistors' closed-loop phase falls by about 150 deg, a pole pair
+       that the model's two poles and two sections do not hold.
+     - Minor
+     - None. It lies a factor of 5 above the -3 dB point, where the response is more
+       than 20 dB down.
+     - The response plot of ``make plots`` (model against transistors at tt)
+     - Open, recorded in the notes.

@@ -44,6 +44,15 @@ def test_min_typ_max_in_either_order(tmp_path, config, order):
     assert row["conditions"] == "tt, ss_hot, ff_cold, incm 0.7 to 1.2, vocm 0.8 to 1.0"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_run_counts_with_its_worst(tmp_path, config, order):
+    printed = [("tt", 0.0001), ("tt", 1.1), ("tt", 0.002), ("ss_cold incm=1.2 vocm=0.8", 3.45),
+               ("ss_cold incm=1.2 vocm=0.8", 0.3), ("ff_hot incm=0.7 vocm=0.8", 2.0)]
+    lines = [f"function,{where},{value},mV,schematic" for where, value in printed[::order]]
+    row = summary(tmp_path, config, lines, "function")
+    assert (row["min"], row["typ"], row["max"]) == (1.1, 1.1, 3.45)
+
+
 def test_statistic_row_gives_mean_at_tt(tmp_path, config):
     lines = ['offset_12,"ss_hot, 3sigma of 30 samples",-6.27,mV,schematic',
              'offset_12,"ss_hot, 3sigma of 30 samples",5.9,mV,schematic',

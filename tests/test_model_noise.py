@@ -7,7 +7,7 @@ import pytest
 import noise
 from conftest import CASES
 
-TABLE = CASES / "noise_tt.raw"
+TABLE = CASES / "noise_tt.txt"
 
 
 def write_rawfile(path, columns):
@@ -40,7 +40,7 @@ def test_sweep_runs_from_1k_to_1g():
 
 
 def test_density_is_the_simulators_row():
-    # row 30 of noise_tt.raw, inoise_spectrum at 1 MHz
+    # row 30 of noise_tt.txt, inoise_spectrum at 1 MHz
     frequency, density = noise.read_noise(TABLE)
     assert frequency[30] == pytest.approx(1.000000000000001e+06, rel=1e-12)
     assert density[30] == pytest.approx(3.339705957054316e-08, rel=1e-12)

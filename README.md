@@ -19,7 +19,7 @@ IBIAS, PD ─► bias ─► NTAIL NCM NC PB PC ABP ABN PDB
 
 ## Results
 
-Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `make check` on a clean clone, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from `signoff sim` of every testbench with `--schematic`, where the input stage is its schematic without wire or well loads. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
+Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `signoff run signoff/floquad.toml --release` at commit 944c291 and `make check` on a clean clone, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from `signoff sim` of every testbench with `--schematic`, where the input stage is its schematic without wire or well loads. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
 
 | Row | Limit | Schematic | Extracted input stage | Status |
 |---|---|---|---|---|
@@ -33,7 +33,8 @@ Each figure is the worst value over every corner and (incm, vocm) point that the
 | Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 494 ns, ss_cold (1.2, 0.8) | 496 ns, ss_cold (1.2, 0.8) | met |
 | Enabled power | at most 11 mW | 4.45 mW | 4.44 mW | met |
 | Power-down current, IBIAS applied | at most 10 uA | 2.42 uA | 2.42 uA | met |
-| Bandwidth of the model against the transistors | at most 15 % | none | none | the model is not built, pending |
+| Bandwidth of the model against the transistors | at most 15 % | | 5.72 %, ss_cold | met |
+| Rms log error of the model's loop fits (own row) | at most 0.12 | | 0.0997, ff_hot | met |
 | Smaller output-device current at rest, channel 1 (own row) | at least 100 uA | 189 uA, ss_cold | 186 uA, ss_cold | met |
 | Gain error of every excited difference (own row) | at most 2 % | 1.49 %, ss_cold (1.2, 0.8) | 1.58 %, ss_hot (1.2, 0.8) | met |
 | Recovery from outputs and common-mode loop nodes forced to either rail (own row) | at most 1000 ns | 523 ns, ss_hot (0.7, 0.8) | 531 ns, ss_hot (0.7, 0.8) | met |
@@ -44,19 +45,37 @@ Each figure is the worst value over every corner and (incm, vocm) point that the
 
 The schematic misses wake-up at ss_hot because the schematic of the drawn stage carries none of the well and wiring capacitance, which the extraction adds and which the common-mode loop's wind-up tie was sized against. The sign-off judges the extraction.
 
-The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro ends in SIGNOFF OPEN, with only the model's row open. Both planted faults are caught by the main-function row at tt: `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing.
+The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro's release run ends in SIGNOFF PASS, with every row met and the pending list empty. Six planted faults are caught. The main-function row at tt catches `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing. The model's fit row catches `tests/faults/nulling_resistor_shorted.patch`, which shorts the nulling resistor of every output stage. The model's tests catch a sign flip in the cross-coupled quad and a tail impedance off by a factor of 2 (`tests/faults/cross_quad_sign_flipped.patch`, `tests/faults/tail_impedance_halved.patch`), and a noise table cut short by a build step.
 
-At the cold corners and in some mismatch seeds, 123 of the 419 runs of the macro on the extraction (7 of 419 on the schematic) reach their operating point only through ngspice's transient fallback, which the sign-off notes. The figures of those runs agree with a true operating point where compared, and `doc/notes.md` records the cause as far as it is known.
+At the cold corners and in some mismatch seeds, 123 of the macro's testbench runs on the extraction (7 of 419 on the schematic) reach their operating point only through ngspice's transient fallback, which the sign-off notes. The figures of those runs agree with a true operating point where compared, and `doc/notes.md` records the cause as far as it is known.
 
 The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A single-wire step settles to 1 % in at most 42 ns for 10 mV and 80 ns for 100 mV (function testbench, extraction), which is the linear range of about 100 mV between any two wires at work.
 
 ![Closed-loop response and step at tt](doc/response_tt.png)
 
-The plot is drawn by `make plots` (`doc/plots.py`, which needs matplotlib from `doc/requirements.txt`) from the tt runs of the ac and function testbenches, with the extracted input stage.
+The plots are drawn by `make plots` (`doc/plots.py`, which needs matplotlib from `doc/requirements.txt`) from the tt runs of the ac, function and offset testbenches and of the model, with the extracted input stage.
 
-Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+![Offsets at tt, transistors and model](doc/offset_histogram.png)
+
+Open rows and parts not built yet would be listed, with their reasons, in `signoff/pending`, which CI prints. The list is empty.
 
 The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and each row's minimum, typical and maximum, generated by `doc/datasheet.py` from a run's `spec/values.csv`.
+
+## Error model
+
+`model/floquad_model.py` describes the macro in the terms of its design. Each quad is a 4 x 4 matrix of drain currents built pair by pair from gm and the tail's Norton impedance, whose differential and common-mode parts are the quadifferential pair's constants D and E with finite tail impedance ("Design and Analysis of a Quadifferential Amplifier with Effective Common-Mode Rejection for a Sub-Circuit in CAT5", section 3.2). The differential loop is the fold and output stage's transimpedance into their real load, two poles, times the outputs' pull on the drains. The pins' pull has its own first-order section, because the direct devices' gate-drain capacitance lets it lead the taps. The common-mode loop has two poles and the zero of its fast path. Each channel carries its offset and its tap ratio, and the input noise density comes from ngspice's .noise of the closed loop.
+
+The command testbench `bench/error_model.py` (testbench `model`) takes every parameter from transistor runs of the blocks at the corner, on the extracted input stage: the macro's operating point and closed-loop ac, the input stage alone with its pins, outputs and fold nodes held at that point, the four folds, output stages, common-mode loop and bias opened at the fold nodes and at CMC with the input stage as their load on both sides, and the .noise run. It prints the fitted parameters, the model's bandwidth against the transistors' (`bw_error_pct`, row `model_agreement`) and the worst rms error of the two loop fits (`fit_rms`, the project's own row `model_fit`), and it exits non-zero when a simulation or a fit fails.
+
+`make model` runs the model at tt and over 20 mismatch seeds and draws what is too long for the transistor testbenches: a staircase and a ramp on the two pairs with the output error against the ideal, and ground shift as tones and a fast pulse on all pins with the output differences' spectrum and the rejection over frequency for each seed's tap mismatch (`model/records.py`, figures in `build/model/records.txt`).
+
+![Video ramp through the model](doc/video_ramp.png)
+
+![Ground shift through the model](doc/interference.png)
+
+![Closed loop, transistors against the model](doc/response_model.png)
+
+The model's tests (`tests/test_model.py`, `tests/test_model_noise.py`) check the single-input 3 to -1 ratio, the gain matrix's null on common mode and unity on differences, the gain constants against the reference's closed forms at two tail impedances, a known pole pair's -3 dB point, the fits on known answers, and the noise reader on a table that `bench/model_noise.spice` wrote (`tests/cases/noise_tt.txt`).
 
 ## Pins
 
@@ -94,7 +113,9 @@ Each block is one subcircuit in `circuit/`. The input stage is also drawn, and e
 ```
 make layout   # the drawn input stage
 make sim      # the whole macro at tt through the function testbench, on the extracted input stage
-make check    # the testbench scripts' tests, the layout, then the whole sign-off of both configurations
+make check    # the tests, the layout, then the whole sign-off of both configurations
+make model    # the error model at tt and over 20 seeds, its video ramps and ground-shift records
+make plots    # the documents' figures, after make model
 ```
 
 The testbenches in `bench/` are plain ngspice decks, one per row of the specification. Where a figure needs more than ngspice's own measures, a short Python script computes it after the run (`bench/loopgain.py`, `bench/harmonics.py`, `bench/settling.py`). These scripts are tested by `tests/`, with the inputs that the project writes in `tests/cases/`.
@@ -105,5 +126,6 @@ Other requirements are ngspice 45, Magic and netgen (which `signoff` runs), the 
 
 ## Documents
 
+- `doc/datasheet.md` is the macro's datasheet.
 - `doc/design_review.rst` keeps the findings of the design review and the result of each.
 - `doc/notes.md` records each design failure met, with its cause and fix, and the open findings.

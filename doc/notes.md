@@ -114,11 +114,11 @@ With the input devices at 180/1 the cross-coupled gates load the taps twice as m
 
 ### Two poles missed the common-mode loop's fast path
 
-The common-mode return ratio, opened at CMC in the model's forward testbench, turns its phase back up from -155 deg at 0.8 MHz to -104 deg at 10 MHz, because the fast path adds a zero between 1.3 and 2.7 MHz to the slow path's integrator. Two poles alone fitted it with an rms log error of 0.39. The model now fits two poles and that zero over the band where the return ratio falls from 30 to 0.3, which gives at most 0.10 (ff_hot) at the five corners.
+The common-mode return ratio, opened at CMC in the model's forward testbench, turns its phase back up from -155 deg at 0.8 MHz to -104 deg at 10 MHz, because the fast path adds a zero between 1.3 and 2.7 MHz to the slow path's integrator. Two poles alone fitted it with an rms log error of 0.39. The model now fits two poles and that zero over the band where the return ratio falls from 30 to 0.3, which gives at most 0.0997 (ff_hot) at the five corners in the release run (`signoff run signoff/floquad.toml --release` at commit 944c291).
 
 ### The forward testbench without the drains overstated the bandwidth at ff_cold
 
-The first forward testbench drove the fold nodes with no input stage on them, so the drains' capacitance and the coupling between the fold nodes (31 fF from A1 to A2 in the extraction) were missing. Even with the measured responses used point by point, the model read 57.8 MHz at ff_cold against 52.5 MHz for the transistors. A second instance of the input stage now loads the fold nodes, with its pins and outputs held at the operating point, and the error at ff_cold fell to 5.3 %.
+The first forward testbench drove the fold nodes with no input stage on them, so the drains' capacitance and the coupling between the fold nodes (31 fF from A1 to A2 in the extraction) were missing. Even with the measured responses used point by point, the model read 57.8 MHz at ff_cold against 52.5 MHz for the transistors. A second instance of the input stage now loads the fold nodes, with its pins and outputs held at the operating point, and the error at ff_cold fell to 5.3 % (the release run).
 
 ### The outputs' pull lags the tap
 
@@ -138,4 +138,6 @@ All figures here come from the sign-off run (`make check` on a clean clone, extr
 - The schematic alone misses wake-up with 337 ns at ss_hot (0.7, 0.8), because the schematic of the drawn stage carries no well or wiring capacitance. The extraction gives 292 ns.
 - Magic extracts the p-well to deep n-well junction at about two thirds of the kit's diode model at the operating bias (68 against 106 fF for each well), which costs about 0.5 deg of common-mode margin at ss_cold when corrected by hand.
 - The slow path's lag zero sits at 2.95 MHz rather than the 1.5 MHz aimed at, because a larger slow-node capacitor missed wake-up.
+- The error model's channel offsets over 20 mismatch seeds (`make model`) give 8.4 mV at 3 sigma for the worst output pair at tt, against 4.5 to 6.1 mV from the offset testbench's 30 seeds. Seed for seed the two disagree in sign (slope -1.29, correlation -0.77). The model's offset formula itself was checked with a known imbalance at tt: 1 uA injected into the fold node of channel 1 moves OUT1 - OUT2 by -2.16 mV in the macro, and the model's block runs give -2.2 mV. The block testbenches draw their own mismatch for each instance of a block, so a seed of the model is not the same die as the same seed of the offset testbench, but why the two correlate negatively is not found.
+- Above 100 MHz the transistors' closed-loop phase drops by about 150 deg near 200 MHz, which no section of the model carries, so the model overstates the response there (doc/response_model.png). The -3 dB points are unaffected.
 - The drawn tails' 10 um fingers give about 1.1 % less transconductance than the schematic's single devices, while the IBIAS reference is drawn in no layout, so the tails run slightly below their schematic current.
