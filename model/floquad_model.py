@@ -105,9 +105,6 @@ class Loop:
         below = np.nonzero(magnitude < 1)[0]
         return grid[below[0]] if below.size else math.inf
 
-    def phase_margin_deg(self):
-        return 180 + np.degrees(np.angle(self(self.crossover_hz())))
-
 
 def fit_loop(frequency, ratio, name, floor=0.2, ceiling=math.inf, zero=False, tolerance=0.12):
     """Two-pole fit of a measured return ratio, between where it falls to ceiling and to floor.
@@ -275,11 +272,6 @@ class Floquad:
     def bandwidth_hz(self):
         grid = np.logspace(5, 10, 4001)
         return minus_3db_hz(grid, self.closed_loop(grid))
-
-    def common_mode_error(self, frequency):
-        """Output average per volt of disturbance at the common-mode loop's input."""
-        loop = self.common(frequency)
-        return 1 / (1 + loop)
 
     def output_offsets(self):
         """Output voltages about VOCM for the channels' input-referred offsets."""
