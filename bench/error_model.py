@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 from model import floquad_model as fm  # noqa: E402
 from model import noise  # noqa: E402
 
+import waveform  # noqa: E402
+
 DECKS = ["model_macro.spice", "model_input.spice", "model_forward.spice", "model_noise.spice"]
 INCM = 0.95
 VOCM = 0.9
@@ -33,25 +35,17 @@ def simulate(run, deck):
         raise SimulationError(f"{deck} failed, see {log}")
 
 
-def read_table(path, complex_columns=True):
-    """wrdata table with vector names: the scale, then one (re, im) or value column per vector."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"missing table {path}")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names):
-        raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
-    table = {}
-    if complex_columns:
-        frequency = data[:, 0]
-        for column in range(1, len(names), 2):
-            table[names[column]] = data[:, column] + 1j * data[:, column + 1]
-        return frequency, table
-    for column, name in enumerate(names):
-        table[name] = data[:, column]
-    return table
+def ac_table(path):
+    """The frequency and each complex vector of an ac table, by name."""
+    names, data = waveform.read_table(path)
+    vectors = list(dict.fromkeys(names[1:]))
+    return data[:, 0], dict(zip(vectors, waveform.complex_columns(names, data, vectors)))
+
+
+def point_table(path):
+    """Each vector of an operating-point table, by name."""
+    names, data = waveform.read_table(path, rows=1)
+    return {name: float(column[-1]) for name, column in zip(names, waveform.real_columns(names, data, names))}
 
 
 def write_setup(run):
@@ -66,26 +60,26 @@ def write_setup(run):
 
 
 def write_operating_point(run):
-    point = read_table(run / "operating.txt", complex_columns=False)
+    point = point_table(run / "operating.txt")
     names = {"v(in1)": "in1", "v(in2)": "in2", "v(in3)": "in3", "v(in4)": "in4",
              "v(out1)": "out1", "v(out2)": "out2", "v(out3)": "out3", "v(out4)": "out4",
              "a1": "a1", "a2": "a2", "a3": "a3", "a4": "a4", "cmc": "cmc"}
-    values = {param: float(point[vector][-1]) for vector, param in names.items()}
+    values = {param: point[vector] for vector, param in names.items()}
     (run / "operating.spice").write_text(
         ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()) + "\n")
     return values
 
 
 def transistor_bandwidth(run):
-    frequency, table = read_table(run / "closed_loop.txt")
+    frequency, table = ac_table(run / "closed_loop.txt")
     return min(fm.minus_3db_hz(frequency, table[name]) for name in ("d12", "d13", "d14")), frequency, table
 
 
 def parameters(run):
     """The model's parameters from the block runs."""
-    frequency, from_pin = read_table(run / "from_pin.txt")
-    _, from_output = read_table(run / "from_output.txt")
-    currents = read_table(run / "fold_currents.txt", complex_columns=False)
+    frequency, from_pin = ac_table(run / "from_pin.txt")
+    _, from_output = ac_table(run / "from_output.txt")
+    currents = point_table(run / "fold_currents.txt")
 
     # drain currents per volt, one column each
     drain_pin = -np.array([from_pin[f"i(va{k})"] for k in range(1, 5)])
@@ -100,7 +94,7 @@ def parameters(run):
     gm_cross, tail_cross = fm.fit_quad(cross, crossed=True)
 
     # differential loop: the fold and output stage's two poles, then the outputs' pull
-    _, forward = read_table(run / "forward_differential.txt")
+    _, forward = ac_table(run / "forward_differential.txt")
     transimpedance = forward["v(out1)"]
     pull_output = drain_output[0] - drain_output[1]
     pull_pin = drain_pin[0] - drain_pin[1]
@@ -110,19 +104,19 @@ def parameters(run):
     pin_pull = fm.fit_section(frequency, pull_pin, "pins' pull", stop_hz=1.5e8)
 
     # common-mode loop, opened at CMC
-    _, common = read_table(run / "forward_common.txt")
+    _, common = ac_table(run / "forward_common.txt")
     common_loop, common_rms = fm.fit_loop(frequency, -common["v(cmc)"], "common-mode loop",
                                           floor=0.3, ceiling=30, zero=True, tolerance=math.inf)
 
     # each tap's share of its pin, from the operating point
-    point = read_table(run / "operating.txt", complex_columns=False)
-    taps = np.array([(currents[f"v(xinput.f{k})"][-1] - point[f"v(out{k})"][-1])
-                     / (point[f"v(in{k})"][-1] - point[f"v(out{k})"][-1]) for k in range(1, 5)])
+    point = point_table(run / "operating.txt")
+    taps = np.array([(currents[f"v(xinput.f{k})"] - point[f"v(out{k})"])
+                     / (point[f"v(in{k})"] - point[f"v(out{k})"]) for k in range(1, 5)])
 
     # channels' offsets: the fold current that each output needs beyond what its drains draw,
     # which the drains' pull would have to supply from an output difference
-    forward_point = read_table(run / "forward_operating.txt", complex_columns=False)
-    servo = np.array([forward_point[f"v(out{k})"][-1] - VOCM for k in range(1, 5)])
+    forward_point = point_table(run / "forward_operating.txt")
+    servo = np.array([forward_point[f"v(out{k})"] - VOCM for k in range(1, 5)])
     offsets = -(servo - servo.mean()) / np.real(pull_output[0])
 
     density = noise.read_noise(run / "noise.raw")

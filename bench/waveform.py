@@ -7,18 +7,19 @@ class TableError(ValueError):
     pass
 
 
-def read_table(path):
-    """Return the column names and the data of one wrdata file.
+def read_table(path, rows=2):
+    """Return the column names and the data of one wrdata file with at least `rows` rows.
 
-    Complex vectors take two columns under one name (real, imaginary).
+    Complex vectors take two columns under one name (real, imaginary). An operating point
+    is a table of one row.
     """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise TableError(f"{path}: fewer than two data rows")
+    if len(lines) < rows + 1:
+        raise TableError(f"{path}: fewer than {rows} data rows")
     names, rows = lines[0], lines[1:]
     width = len(names)
     try:

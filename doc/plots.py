@@ -140,7 +140,7 @@ def draw_offsets():
     left.legend(fontsize=7)
     left.grid(True, linewidth=0.3)
 
-    # the seeds draw the same mismatch in both benches, so sample N pairs with seed N
+    # sample N of the offset testbench against seed N of the model
     if shared:
         x = np.ravel([measured[n] for n in shared])
         y = np.ravel([modelled[n] for n in shared])
