@@ -40,10 +40,10 @@ xb34b A3 F4 SB34 SB34 sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=3
 * at incm 0.7 V, and there a plain 20/4 device changes its current 2.5 times as much between
 * the direct and cross-coupled source voltages
 * lower 20/4 sets the current and holds the offset area, upper 80/1 at 16 times its w/l
-* kept as landed: at ss_cold and incm 0.7 V the direct tails have only 0.18 V, on the knee of any
-* unit that mirrors NTAIL, so a unit that follows its drain less there (longer or wider upper device)
-* has more channel capacitance on the knee, and one with less (shorter or narrower upper device)
-* follows its drain more; both cost more than they gave (see bench/input_tails.spice)
+* at ss_cold and incm 0.7 V the direct tails sit at 0.18 V, on the knee of any unit that mirrors
+* NTAIL. A larger upper device follows its drain less there but puts more channel capacitance on
+* the pair's source node, which left 42 deg (160/2) and 8 deg (320/4) of common-mode margin at
+* ss_cold; a shorter one (40/0.5) let the gain reach 1.03.
 xtd12a_top SD12 NTAIL MD12A VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtd12a_bottom MD12A NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtd12b_top SD12 NTAIL MD12B VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58

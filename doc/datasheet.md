@@ -111,3 +111,7 @@ The model's offsets over the seeds reach 8.4 mV at 3 sigma, more than the offset
 PD high powers the macro down. Every bias line that carries VDD current is switched off or clamped, and the output stage's two drivers are clamped off. The IBIAS diode still conducts, so the 20 uA reference keeps flowing. With IBIAS applied, the current from VDD is 2.42 uA at ff_hot against a limit of 10 uA (the release run).
 
 After PD falls, every output is within 1 % of its final value in 292 ns at worst (ss_hot, incm 1.2 V, vocm 0.8 V) against a limit of 300 ns in the same run. With the input stage as its schematic the wake-up row is missed, 337 ns at ss_hot (incm 0.7 V, vocm 0.8 V, `signoff sim --schematic`), because the schematic carries none of the well and wiring capacitance against which the common-mode loop's wind-up tie was sized. The sign-off judges the extraction.
+
+## Unpowered
+
+With VDD held at 0 V and the cable live, each pin feeds its output through RG and RF, 2 kohm in series, and the output's PMOS drain junction conducts that current into VDD. The input devices' gates and the direct gates' networks carry no DC current. With all four pins driven to 1.2 V through 50 ohm, each pin sources 303 uA, the outputs sit at 0.58 V, and VDD takes 1.21 mA (`bench/unpowered.spice` at tt, one run, extracted input stage). The supply must therefore be able to sink the cable's current while the macro is unpowered, or the cable must be disconnected from the pins then.
