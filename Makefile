@@ -7,7 +7,7 @@ CONFIGS := signoff/floquad_input.toml $(CONFIG)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 3
 
-.PHONY: sim test layout check plots model
+.PHONY: sim test layout check plots model sweep sweep-rows sweep-wakeup
 
 # the whole macro at tt through the function testbench, on the extracted input stage
 sim: layout
@@ -38,3 +38,19 @@ model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 --out build/model/seeds -j $(JOBS)
 	OMP_NUM_THREADS=1 $(PYTHON) model/records.py
+
+# the project's own rows at every corner and (incm, vocm) point, outside CI, which runs them only at the
+# points where this sweep finds them worst; then the wake-up over 30 mismatch seeds at the slow corners
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+SWEEP_POINTS := --at incm=0.7,1.2 --at vocm=0.8,1.0
+
+sweep: sweep-rows sweep-wakeup
+
+sweep-rows: layout
+	$(SIGNOFF) sim $(CONFIG) recovery --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/recovery
+	$(SIGNOFF) sim $(CONFIG) range --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/range
+	$(SIGNOFF) sim $(CONFIG) function --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/class_ab_idle
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/gain_error
+
+sweep-wakeup: layout
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner ss_hot,ss_cold $(SWEEP_POINTS) --samples 30 -j $(JOBS) --out build/sweep/wakeup_mismatch

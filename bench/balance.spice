@@ -61,6 +61,7 @@ xb bin1 bin2 bin3 bin4 bout1 bout2 bout3 bout4 ba1 ba2 ba3 ba4 ntail vdd 0 floqu
 
 .control
 set num_threads=1
+option klu
 save v(din1) v(bin1) v(xd.f1) v(xb.f1) vda1#branch vba1#branch
 ac lin 1 1k 1k
 

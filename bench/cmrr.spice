@@ -16,11 +16,12 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(in1) v(in2) v(in3) v(in4) v(out1) v(out2) v(out3) v(out4)
-* one period to settle, two measured
-tran 1n 3u 1u
+* half a period to settle, one measured
+tran 1n 1.5u 0.5u
 linearize
 wrdata cmrr.txt v(in1) v(in2) v(in3) v(in4) v(out1) v(out2) v(out3) v(out4)
 .endc

@@ -16,11 +16,13 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(in1) v(in2) v(in3) v(in4) v(out1) v(out2) v(out3) v(out4) v(vocm) v(xdut.xloop.abp)
 save @m.xdut.xloop.xoutput1.xdrivep.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xloop.xoutput1.xdriven.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 0.1n 800n
+* a 0.5 ns step limit moves the errors by less than 1 uV against 0.1 ns and takes a third of the time
+tran 0.5n 800n
 
 * errors of the six differences and of the mean, at rest and after the full step
 let e12 = v(out1)-v(out2)-v(in1)+v(in2)

@@ -25,6 +25,7 @@ iinj4 0 drv4 dc 0 ac 0
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(drv1) v(drv2) v(drv3) v(drv4) v(out1) v(out2) v(out3) v(out4) i(vinj1) i(vinj2) i(vinj3) i(vinj4)

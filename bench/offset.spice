@@ -15,26 +15,22 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 
 .control
 set num_threads=1
+option klu
 save v(out1) v(out2) v(out3) v(out4)
-tran 0.5n 300n
+op
+
 * inputs are equal, so each output difference is the input-referred offset at a gain of one
-let d12 = (v(out1)-v(out2))*1000
-let d13 = (v(out1)-v(out3))*1000
-let d14 = (v(out1)-v(out4))*1000
-let d23 = (v(out2)-v(out3))*1000
-let d24 = (v(out2)-v(out4))*1000
-let d34 = (v(out3)-v(out4))*1000
-meas tran mean12 avg d12 from=250n to=300n
-meas tran mean13 avg d13 from=250n to=300n
-meas tran mean14 avg d14 from=250n to=300n
-meas tran mean23 avg d23 from=250n to=300n
-meas tran mean24 avg d24 from=250n to=300n
-meas tran mean34 avg d34 from=250n to=300n
-echo "vos12_mv = $&mean12"
-echo "vos13_mv = $&mean13"
-echo "vos14_mv = $&mean14"
-echo "vos23_mv = $&mean23"
-echo "vos24_mv = $&mean24"
-echo "vos34_mv = $&mean34"
+let vos12 = (v(out1)-v(out2))*1000
+let vos13 = (v(out1)-v(out3))*1000
+let vos14 = (v(out1)-v(out4))*1000
+let vos23 = (v(out2)-v(out3))*1000
+let vos24 = (v(out2)-v(out4))*1000
+let vos34 = (v(out3)-v(out4))*1000
+echo "vos12_mv = $&vos12"
+echo "vos13_mv = $&vos13"
+echo "vos14_mv = $&vos14"
+echo "vos23_mv = $&vos23"
+echo "vos24_mv = $&vos24"
+echo "vos34_mv = $&vos34"
 .endc
 .end

@@ -15,6 +15,7 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 
 .control
 set num_threads=1
+option klu
 save i(vdd) v(ibias)
 tran 1n 1u
 meas tran supply avg i(vdd) from=500n to=1u

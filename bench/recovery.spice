@@ -20,6 +20,7 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.cmc) v(xdut.xloop.xcmfb.x)
