@@ -20,7 +20,8 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.pb) v(xdut.xloop.cmc)
-tran 0.5n 4u uic
+* the last tenth that the settling script holds flat starts 1.35 us after the supply reaches 90 %
+tran 0.5n 2.5u uic
 let supply = v(vdd)
 let pb = v(xdut.xloop.pb)
 let cmc = v(xdut.xloop.cmc)
