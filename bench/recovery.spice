@@ -25,8 +25,10 @@ set wr_singlescale
 set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.cmc) v(xdut.xloop.xcmfb.x)
 
+* each record is 1.5 us, so the last tenth that the settling script holds flat starts 1.35 us after release
+
 * from vss
-tran 0.5n 3u
+tran 0.5n 1.5u
 linearize
 let out1_low = v(out1)
 let out2_low = v(out2)
@@ -39,7 +41,7 @@ set low_plot = $curplot
 * from vdd
 alterparam high=1
 reset
-tran 0.5n 3u
+tran 0.5n 1.5u
 linearize
 let out1_high = v(out1)
 let out2_high = v(out2)
