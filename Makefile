@@ -11,7 +11,7 @@ JOBS ?= 3
 
 # the whole macro at tt through the function testbench, on the extracted input stage
 sim: layout
-	-$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +27,7 @@ check: test layout
 # model runs that `make model` leaves in build/model, and from the layout
 plots: layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
-	-$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out build/plots/offset -j $(JOBS)
 	OMP_NUM_THREADS=1 $(PYTHON) doc/plots.py
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/floquad_input.gds doc/floquad_input_layout.png
@@ -39,21 +39,18 @@ model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 --out build/model/seeds -j $(JOBS)
 	OMP_NUM_THREADS=1 $(PYTHON) model/records.py
 
-# the project's own rows at every corner and (incm, vocm) point, outside CI, which runs them only at the
-# points where this sweep finds them worst; then the wake-up over 30 mismatch seeds at the slow corners
+# the project's own rows on benches of their own, recovery and range, at every corner and (incm, vocm) point,
+# outside CI, which runs them only where this sweep finds them worst; then the wake-up over 30 mismatch seeds
+# at the slow corners. gain_error and class_ab_idle share the runs of the bandwidth and function rows, which
+# cover every corner and point in CI already.
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 SWEEP_POINTS := --at incm=0.7,1.2 --at vocm=0.8,1.0
-
-# the function testbench also judges function_typical, a tt row, at every corner here, where it can miss,
-# so that line's exit status is left out
 
 sweep: sweep-rows sweep-wakeup
 
 sweep-rows: layout
 	$(SIGNOFF) sim $(CONFIG) recovery --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/recovery
 	$(SIGNOFF) sim $(CONFIG) range --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/range
-	-$(SIGNOFF) sim $(CONFIG) function --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/class_ab_idle
-	$(SIGNOFF) sim $(CONFIG) ac --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/gain_error
 
 sweep-wakeup: layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner ss_hot,ss_cold $(SWEEP_POINTS) --samples 30 -j $(JOBS) --out build/sweep/wakeup_mismatch
