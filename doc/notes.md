@@ -100,7 +100,15 @@ In power-down the tails sit in triode with their drains at VSS. As the input pai
 
 ### The operating-point search still folds on the extracted stage
 
-With the hold gone, the schematic macro finds every operating point through gmin stepping, but with the extracted input stage the function runs at ss_cold, and a few at tt and ff_cold, fail gmin and source stepping and finish through ngspice's transient fallback. The extraction is the same circuit: each tail unit in ten fingers carries 18.22 uA against 18.46 uA for the schematic unit, with the same curve from 0.1 to 1.2 V. Both netlists share one fold in the search. On the way down in gmin the solution passes a state with every output at 1.68 V, HP and HN near 0, the fold node A collapsed onto the tails, the PMOS cascode off, CMC at 0.6 V with the sinks off and the wind-up clamp on. There HP and HN keep no DC path but the solver's own conductance, and leaving the state is a jump. The extraction has 1,158 nodes against 292, three internal body nodes to every finger, and the gmin current into them (about 290 uA at 1 uS, 93 uA of it on the input fingers' bodies) keeps A collapsed to a lower gmin, where the jump fails. In source stepping the same state is real: at 0.7 of the supplies PB sits at 0.03 V, the standard-threshold fold sources cannot cover the tails, and regulation returns between 0.75 and 0.8 of the supplies. Three repairs were tried on hand copies at ss_cold (five points): a floor current into CMC of 3 to 30 uA left two to three points falling back, and 30 uA cost the loop its correction; removing the wind-up clamp left three; 20 to 50 uA more into each A left three to four. A DC path at HP and HN in every state of the common-mode loop, which keeps the fold's gain, is the direction not yet tried. The rows are unaffected: a run that falls back reaches the same operating point (5.80095 against 5.80096 mV in the one run compared at the first landing).
+With the hold gone, the schematic macro finds every operating point through gmin stepping, but with the extracted input stage the function runs at ss_cold, and a few at tt and ff_cold, fail gmin and source stepping and finish through ngspice's transient fallback. The extraction is the same circuit: each tail unit in ten fingers carries 18.22 uA against 18.46 uA for the schematic unit, with the same curve from 0.1 to 1.2 V. Both netlists share one fold in the search. On the way down in gmin the solution passes a state with every output at 1.68 V, HP and HN near 0, the fold node A collapsed onto the tails, the PMOS cascode off, CMC at 0.6 V with the sinks off and the wind-up clamp on. There HP and HN keep no DC path but the solver's own conductance, and leaving the state is a jump. The extraction has 1,158 nodes against 292, three internal body nodes to every finger, and the gmin current into them (about 290 uA at 1 uS, 93 uA of it on the input fingers' bodies) keeps A collapsed to a lower gmin, where the jump fails. In source stepping the same state is real: at 0.7 of the supplies PB sits at 0.03 V, the standard-threshold fold sources cannot cover the tails, and regulation returns between 0.75 and 0.8 of the supplies. Three repairs were tried on hand copies at ss_cold (five points): a floor current into CMC of 3 to 30 uA left two to three points falling back, and 30 uA cost the loop its correction; removing the wind-up clamp left three; 20 to 50 uA more into each A left three to four. A DC path at HP and HN in every state of the common-mode loop, which keeps the fold's gain, is the subject of the next section. The rows are unaffected: a run that falls back reaches the same operating point (5.80095 against 5.80096 mV in the one run compared at the first landing).
+
+### HP has no supply while A sits on the tails
+
+Operating points solved with a fixed conductance from every node to ground (`option gshunt`) show the fold directly. In a hand copy of the offset run at ss_cold (sample 1, extracted input stage), the shunt current of the input stage holds A1 to A4 at 0.2 to 1.2 V down to 1.8e-7 S. The PMOS cascodes then pass at most 8 uA, the sinks take all of it at CMC 0.68 V, HP and HN sit at 0.08 to 0.17 V and every output at 1.69 V. At 1.6e-7 S the same circuit regulates with the outputs at 1.03 V. Between the two states only the shunt holds HP, so a fraction of a microampere from the cascode moves HP by 0.7 V, which gmin stepping cannot follow. The common-mode loop's hold and wind-up clamp are not the cause: with both removed the jump still falls between 2e-7 and 1.5e-7 S, with CMC at 0.58 V. A current into HP from a PMOS on PB (0.8 uA), a sink on NC at HN, and an NMOS follower that clamps HP from below each left all seven runs of a smaller set falling back. The sink on NC, 0.42 um wide, even made the transient search fail on a singular body node.
+
+A supply into HP that does not pass through A removes the jump. A slice of the fold source with its own cascode on PC feeds HP, and the sinks and the floating pair are widened by the same fraction, so that CMC, the slow node and the class-AB idle keep their values. With 20 uA (17.33/3 and 26.67/1, sinks 13.33/2, floating devices 106.67/0.5 and 26.67/0.5) none of 29 runs that had fallen back did so (op only, hand copies: offset 5 seeds, cmrr 3 seeds, function, ac and loop at ss_cold, function at tt, range at ss_cold and ff_cold). Function at ss_hot, ff_cold and ff_hot also found all 15 points directly (`signoff sim signoff/floquad.toml function --corner ss_hot,ff_cold,ff_hot`). The rows held in hand copies of the signoff runs: the function error 3.444 mV against 3.448 mV and class_ab_idle 139.1 against 140.1 uA at ss_cold (1.2, 0.8), the phase margin at ss_cold (0.7, 0.8) 54.1 deg against 53.7 deg, the differential loop gain 0.1 dB lower, pd_current 2.43 uA and the offset at ss_hot 6.49 mV at 3 sigma over 10 seeds.
+
+The supply costs wake-up, so it has not been taken into the macro. While A charges after release the supply holds the output mean 0.24 to 0.32 V above VOCM instead of 0.45 to 0.56 V. The hold, which closes only below about 40 % of the fast path's balance current, then catches less of the excursion, and the slow node winds up by about 0.26 V. Wakeup at (1.2, 0.8) read 390 ns at ss_cold and 492 ns at ss_hot, against 271 and 292 ns. With 10 uA, sized the same way, the points at (1.2, 0.8) woke in 255 and 260 ns but ss_hot (0.7, 0.8) took 318 ns (`signoff sim signoff/floquad.toml wakeup`), and three of the 29 runs still fell back. Sharing the source with A instead (160 uA into A, 20 uA into HP) left A 40 uA to charge with and woke in 432 and 531 ns. A hold that closes below about 70 % of the fast path's balance current (its sense resistor at 300 um instead of 540 um) brought wakeup with the 20 uA supply to 258 ns at worst over every corner and point, but there the hold also sets the sinks' floor during the search, which at ff_cold exceeds the 20 uA. Function at ff_cold (1.2, 0.8) and (1.2, 1.0), loop and range at ff_cold (1.2, 0.8) then fell back again. The supply into HP and the hold of the slow path have to be sized together.
 
 ## Corner crossings
 
@@ -132,7 +140,7 @@ With the nulling resistor shorted in every output stage, the model still followe
 
 All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
 
-- 123 of the 419 runs of the macro reach their operating point only through ngspice's transient fallback (ac 11 of 21, cmrr 32 of 100, function 9 of 25, loop 12 of 20, offset 51 of 150, range 8 of 20), against 7 of 419 on the schematic. See the section on the operating point.
+- 123 of the 419 runs of the macro reach their operating point only through ngspice's transient fallback (ac 11 of 21, cmrr 32 of 100, function 9 of 25, loop 12 of 20, offset 51 of 150, range 8 of 20), against 7 of 419 on the schematic. A supply into HP that bypasses the fold node removes the fallback but slows wake-up past its row unless the slow path's hold is resized with it. See the section on the operating point.
 - The gain error is 1.58 % at worst, so the 1 % aimed at for later work needs tails with more headroom at incm 0.7 V.
 - The output mean sits 1.25 mV off VOCM at ff_hot (1.2, 1.0), beyond the 1 mV aimed at, because the slow loads were narrowed for wake-up.
 - The schematic alone misses wake-up with 337 ns at ss_hot (0.7, 0.8), because the schematic of the drawn stage carries no well or wiring capacitance. The extraction gives 292 ns.
