@@ -65,9 +65,25 @@ def write_operating_point(run):
              "v(out1)": "out1", "v(out2)": "out2", "v(out3)": "out3", "v(out4)": "out4",
              "a1": "a1", "a2": "a2", "a3": "a3", "a4": "a4", "cmc": "cmc"}
     values = {param: point[vector] for vector, param in names.items()}
+    values["pin_mean"] = np.mean([values[f"in{k}"] for k in range(1, 5)])
+    values["output_mean"] = np.mean([values[f"out{k}"] for k in range(1, 5)])
     (run / "operating.spice").write_text(
         ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()) + "\n")
     return values
+
+
+def channel_offsets(path, pull):
+    """Each channel's offset from the forward testbench's operating point.
+
+    The servo puts 1 A per volt of each output's distance from the outputs' mean into its fold
+    node, which is the current that the channel lacks with its drains at the mean pins and
+    outputs. An output difference would have to draw that current through the drains' pull.
+    """
+    if not np.isfinite(pull) or pull == 0:
+        raise ValueError(f"no pull on the drains to refer the offsets to ({pull})")
+    point = point_table(path)
+    servo = np.array([point[f"v(out{k})"] for k in range(1, 5)])
+    return -(servo - servo.mean()) / pull
 
 
 def transistor_bandwidth(run):
@@ -113,11 +129,7 @@ def parameters(run):
     taps = np.array([(currents[f"v(xinput.f{k})"] - point[f"v(out{k})"])
                      / (point[f"v(in{k})"] - point[f"v(out{k})"]) for k in range(1, 5)])
 
-    # channels' offsets: the fold current that each output needs beyond what its drains draw,
-    # which the drains' pull would have to supply from an output difference
-    forward_point = point_table(run / "forward_operating.txt")
-    servo = np.array([forward_point[f"v(out{k})"] - VOCM for k in range(1, 5)])
-    offsets = -(servo - servo.mean()) / np.real(pull_output[0])
+    offsets = channel_offsets(run / "forward_operating.txt", np.real(pull_output[0]))
 
     density = noise.read_noise(run / "noise.raw")
 

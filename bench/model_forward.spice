@@ -11,7 +11,10 @@ vs2 in2 0 {in2}
 vs3 in3 0 {in3}
 vs4 in4 0 {in4}
 
-* four channels, the common-mode loop and the bias
+* the input stage whose drains load the fold nodes, then the four channels, the common-mode
+* loop and the bias, in the macro's own order. The kit draws mismatch in netlist order, so
+* only this order gives each seed's devices the macro's own draws.
+xdrains din1 din2 din3 din4 dout1 dout2 dout3 dout4 af1 af2 af3 af4 ntail vdd 0 floquad_input
 xfold1 af1 hp1 hn1 pb pc nc cmcf abp abn pdb vdd 0 floquad_fold
 xfold2 af2 hp2 hn2 pb pc nc cmcf abp abn pdb vdd 0 floquad_fold
 xfold3 af3 hp3 hn3 pb pc nc cmcf abp abn pdb vdd 0 floquad_fold
@@ -23,22 +26,23 @@ xoutput4 hp4 hn4 out4 pd pdb vdd 0 floquad_output
 xcmfb out1 out2 out3 out4 vocm cmc ncm pd pdb vdd 0 floquad_cmfb
 xbias ibias pd ntail ncm nc pb pc abp abn pdb vdd 0 floquad_bias
 
-* the input stage twice: as the outputs' load, with its fold nodes held at the operating
-* point, and as the fold nodes' load, with its pins and outputs held there
+* the drains' pins and outputs held at their means: the macro's own values already carry
+* the die's closed-loop offset, which the servo would then cancel
+vdin1 din1 0 {pin_mean}
+vdin2 din2 0 {pin_mean}
+vdin3 din3 0 {pin_mean}
+vdin4 din4 0 {pin_mean}
+vdout1 dout1 0 {output_mean}
+vdout2 dout2 0 {output_mean}
+vdout3 dout3 0 {output_mean}
+vdout4 dout4 0 {output_mean}
+
+* a second input stage as the outputs' load, with its fold nodes held at the operating point
 xload pin1 pin2 pin3 pin4 out1 out2 out3 out4 la1 la2 la3 la4 ntail vdd 0 floquad_input
 vla1 la1 0 {a1}
 vla2 la2 0 {a2}
 vla3 la3 0 {a3}
 vla4 la4 0 {a4}
-xdrains din1 din2 din3 din4 dout1 dout2 dout3 dout4 af1 af2 af3 af4 ntail vdd 0 floquad_input
-vdin1 din1 0 {in1}
-vdin2 din2 0 {in2}
-vdin3 din3 0 {in3}
-vdin4 din4 0 {in4}
-vdout1 dout1 0 {out1}
-vdout2 dout2 0 {out2}
-vdout3 dout3 0 {out3}
-vdout4 dout4 0 {out4}
 
 * loops opened above 1 mHz: each output's average trims its fold current at dc, and the
 * common-mode line follows its own driver at dc, so the operating point is the closed loop's
@@ -69,6 +73,7 @@ iac4 0 af4 dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 
 op
 wrdata forward_operating.txt v(out1) v(out2) v(out3) v(out4) v(cmc) v(af1)

@@ -22,12 +22,25 @@ va3 a3 0 {a3}
 va4 a4 0 {a4}
 
 xinput in1 in2 in3 in4 out1 out2 out3 out4 a1 a2 a3 a4 ntail vdd 0 floquad_input
+
+* unpowered placeholders for the macro's folds, output stages and common-mode loop. The kit
+* draws mismatch in netlist order, so they take those blocks' draws and leave the bias its own.
+xspare1 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare2 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare3 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare4 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare5 0 0 0 0 0 0 0 floquad_output
+xspare6 0 0 0 0 0 0 0 floquad_output
+xspare7 0 0 0 0 0 0 0 floquad_output
+xspare8 0 0 0 0 0 0 0 floquad_output
+xspare9 0 0 0 0 0 0 0 0 0 0 0 floquad_cmfb
 xbias ibias pd ntail ncm nc pb pc abp abn pdb vdd 0 floquad_bias
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 
 op
 wrdata fold_currents.txt i(va1) i(va2) i(va3) i(va4) v(xinput.f1) v(xinput.f2) v(xinput.f3) v(xinput.f4)

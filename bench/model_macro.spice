@@ -15,6 +15,8 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* no klu here: with it this operating point fails source stepping and ends in the transient
+* fallback, which moves the transistors' bandwidth by 0.07 % at tt
 
 * operating point that the block testbenches hold their ports at
 op
