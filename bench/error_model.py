@@ -73,17 +73,21 @@ def write_operating_point(run):
 
 
 def channel_offsets(path, pull):
-    """Each channel's offset from the forward testbench's operating point.
+    """Each channel's input-referred offset from the forward testbench's operating point.
 
-    The servo puts 1 A per volt of each output's distance from the outputs' mean into its fold
-    node, which is the current that the channel lacks with its drains at the mean pins and
-    outputs. An output difference would have to draw that current through the drains' pull.
+    The servo puts 1 A per volt of each output's distance from the outputs' average into its
+    fold node, which is the current by which the channel's drains, at the mean pins and
+    outputs, overdraw their fold. A pin difference draws the same through the pins' pull.
     """
     if not np.isfinite(pull) or pull == 0:
         raise ValueError(f"no pull on the drains to refer the offsets to ({pull})")
     point = point_table(path)
-    servo = np.array([point[f"v(out{k})"] for k in range(1, 5)])
-    return -(servo - servo.mean()) / pull
+    names = [f"v(out{k})" for k in range(1, 5)]
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    servo = np.array([point[name] for name in names])
+    return (servo - servo.mean()) / pull
 
 
 def transistor_bandwidth(run):
@@ -129,7 +133,7 @@ def parameters(run):
     taps = np.array([(currents[f"v(xinput.f{k})"] - point[f"v(out{k})"])
                      / (point[f"v(in{k})"] - point[f"v(out{k})"]) for k in range(1, 5)])
 
-    offsets = channel_offsets(run / "forward_operating.txt", np.real(pull_output[0]))
+    offsets = channel_offsets(run / "forward_operating.txt", np.real(pull_pin[0]))
 
     density = noise.read_noise(run / "noise.raw")
 
@@ -144,7 +148,7 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     write_setup(run)
     simulate(run, "model_macro.spice")
-    write_operating_point(run)
+    point = write_operating_point(run)
     for deck in ("model_input.spice", "model_forward.spice", "model_noise.spice"):
         simulate(run, deck)
 
@@ -180,6 +184,7 @@ def main():
     }
     (run / "model.json").write_text(json.dumps({
         "figures": figures, "offsets": list(model.offsets), "taps": list(model.taps),
+        "operating_outputs": [point[f"out{k}"] for k in range(1, 5)],
         "tap": model.tap, "differential": vars(model.differential), "common": vars(model.common),
         "output_pull": vars(model.output_pull), "pin_pull": vars(model.pin_pull),
         "gm_direct": model.gm_direct, "tail_direct": model.tail_direct,

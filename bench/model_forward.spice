@@ -56,10 +56,15 @@ clow2 low2 0 1
 clow3 low3 0 1
 clow4 low4 0 1
 clowcmc lowcmc 0 1
-gservo1 0 af1 low1 vocm 1
-gservo2 0 af2 low2 vocm 1
-gservo3 0 af3 low3 vocm 1
-gservo4 0 af4 low4 vocm 1
+
+* the servo works on each output's distance from the outputs' average and leaves the common
+* mode to its own loop. Against VOCM it fought that loop's offset, which put up to 80 uA into
+* every fold node on one seed at tt and moved the fold's operating point.
+baverage average 0 v=(v(low1)+v(low2)+v(low3)+v(low4))/4
+gservo1 0 af1 low1 average 1
+gservo2 0 af2 low2 average 1
+gservo3 0 af3 low3 average 1
+gservo4 0 af4 low4 average 1
 ecmc cmcdrive 0 lowcmc 0 1
 vcmc cmcf cmcdrive dc 0 ac 0
 

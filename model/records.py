@@ -1,4 +1,6 @@
 import argparse
+import json
+import re
 import sys
 from pathlib import Path
 
@@ -261,12 +263,71 @@ def records(nominal, seeds):
     return figures
 
 
+# model against the offset testbench
+
+class RecordError(RuntimeError):
+    pass
+
+
+def testbench_offsets(folder):
+    """Each sample's six pair offsets (mV) from the offset testbench's run logs, by seed."""
+    samples = {}
+    for log in Path(folder).glob("offset/*_sample_*/run.log"):
+        found = dict(re.findall(r"^vos(\d\d)_mv = (\S+)$", log.read_text(), re.M))
+        if sorted(found) != sorted(PAIR_NAMES):
+            raise RecordError(f"{log}: not every pair's offset is printed")
+        samples[int(log.parent.name.rsplit("_", 1)[1])] = np.array([float(found[name]) for name in PAIR_NAMES])
+    if not samples:
+        raise RecordError(f"no offset testbench samples under {folder}")
+    return samples
+
+
+def model_offsets(folders):
+    """Each seed's six pair offsets (mV) from the model's output offsets, by seed."""
+    return {int(folder.name.rsplit("_", 1)[1]): pair_differences(fm.load(folder / "model.json").output_offsets()) * 1e3
+            for folder in folders}
+
+
+def macro_offsets(folders):
+    """Each seed's six pair offsets (mV) at the operating point of the model run's own macro, by seed."""
+    offsets = {}
+    for folder in folders:
+        outputs = json.loads((folder / "model.json").read_text()).get("operating_outputs")
+        if outputs is None:
+            raise RecordError(f"{folder}: the model run keeps no operating point of its macro")
+        offsets[int(folder.name.rsplit("_", 1)[1])] = pair_differences(outputs) * 1e3
+    return offsets
+
+
+def agreement(measured, modelled):
+    return {"slope": np.polyfit(measured, modelled, 1)[0], "correlation": np.corrcoef(measured, modelled)[0, 1],
+            "model_3sigma_mv": 3 * np.std(modelled), "testbench_3sigma_mv": 3 * np.std(measured),
+            "largest_difference_mv": np.max(np.abs(modelled - measured))}
+
+
+def seed_comparison(modelled, measured):
+    """Slope, correlation and both 3 sigma of the model's offsets against the testbench's, seed for seed.
+
+    Each pair has its own figures, and "all" pools the six pairs.
+    """
+    shared = sorted(set(modelled) & set(measured))
+    if len(shared) < 3:
+        raise RecordError(f"only {len(shared)} seeds in both the model and the offset testbench")
+    x = np.array([measured[seed] for seed in shared])
+    y = np.array([modelled[seed] for seed in shared])
+    figures = {name: agreement(x[:, k], y[:, k]) for k, name in enumerate(PAIR_NAMES)}
+    figures["all"] = agreement(x.ravel(), y.ravel())
+    rows = [(seed, measured[seed], modelled[seed]) for seed in shared]
+    return figures, rows
+
+
 def main():
     parser = argparse.ArgumentParser(description="Figures of the error model beyond the transistor benches' reach")
     parser.add_argument("--nominal", type=Path, default=NOMINAL, help="model run at tt")
     parser.add_argument("--seeds", type=Path, default=SEEDS, help="folder of the mismatch seeds' model runs")
     parser.add_argument("--records", type=Path, default=RECORDS)
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--offsets", type=Path, help="spec folder of an offset testbench run over the same seeds")
     arguments = parser.parse_args()
 
     nominal = fm.load(arguments.nominal / "model.json")
@@ -280,6 +341,19 @@ def main():
     lines = [f"{name} = {value:.4g}" for name, value in figures.items()]
     arguments.records.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+
+    if arguments.offsets:
+        measured = testbench_offsets(arguments.offsets)
+        # the model run's own macro first: it must be the testbench's die, seed for seed
+        for name, modelled in (("macro", macro_offsets(folders)), ("model", model_offsets(folders))):
+            comparison, rows = seed_comparison(modelled, measured)
+            print(f"{name} against {relative(arguments.offsets)}, seed for seed, pairs {' '.join(PAIR_NAMES)} (mV):")
+            for seed, tested, found in rows:
+                print(f"  seed {seed:2d}  testbench {' '.join(f'{v:6.2f}' for v in tested)}"
+                      f"  {name} {' '.join(f'{v:6.2f}' for v in found)}")
+            print(f"  {len(rows)} seeds  " + "  ".join(f"{figure:>10}" for figure in comparison["all"]))
+            for pair, figures in comparison.items():
+                print(f"  pair {pair:>3}  " + "  ".join(f"{value:10.5g}" for value in figures.values()))
 
     draw(arguments.nominal, arguments.seeds, arguments.doc)
     return 0

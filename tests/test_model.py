@@ -1,9 +1,15 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
 
+import error_model
 import floquad_model as fm
+import records
+from conftest import CASES
+
+BENCH = CASES.parents[1] / "bench"
 
 GM = 0.45e-3
 TAIL = 1.2e6
@@ -179,3 +185,114 @@ def test_step_settles_to_the_three_to_minus_one_pattern():
     assert settled[0] == pytest.approx(0.0075 * model.dc_gain(), rel=1e-3)
     assert settled[1:] == pytest.approx(np.full(3, -settled[0] / 3), rel=1e-3)
     assert outputs[0, time < 50e-9] == pytest.approx(0.9, abs=1e-9)
+
+
+# channel offsets
+
+PLANTED_MV = np.array([2.0, -0.5, 1.0, -2.5])
+
+
+def pin_pull(model):
+    return fm.differential_part(model.direct() + model.tap * model.cross())
+
+
+def test_planted_offset_comes_back_with_its_sign():
+    # forward_offset.txt plants an output offset of +2.0, -0.5, +1.0, -2.5 mV: its servo holds
+    # the outputs 0.45 uV per mV of it above a common level, which is the servo's current in uA
+    model = macro()
+    model.offsets = error_model.channel_offsets(CASES / "forward_offset.txt", pin_pull(model))
+    outputs = model.output_offsets()
+    assert outputs * 1e3 == pytest.approx(PLANTED_MV, rel=1e-3)
+    assert model.offsets.mean() == pytest.approx(0, abs=1e-12)
+
+    # closed loop, pins equal: the outputs must move the drains by what the servo put in, reversed
+    point = error_model.point_table(CASES / "forward_offset.txt")
+    servo = np.array([point[f"v(out{k})"] for k in range(1, 5)])
+    drawn = model.cross() @ ((1 - model.tap) * outputs)
+    assert drawn - drawn.mean() == pytest.approx(servo.mean() - servo, rel=1e-6)
+
+
+def test_macro_offset_stays_out_of_the_drains(tmp_path):
+    # the macro's own operating point carries an offset of -1.0, +1.8, -2.2, +1.4 mV; the forward
+    # testbench's drains must see none of it, or the servo would cancel the die's own offset
+    shutil.copy(CASES / "operating_offset.txt", tmp_path / "operating.txt")
+    values = error_model.write_operating_point(tmp_path)
+    params = dict(item.split("=") for item in (tmp_path / "operating.spice").read_text().split()[1:])
+    assert float(params["output_mean"]) == pytest.approx(0.8982, abs=1e-9)
+    assert float(params["pin_mean"]) == pytest.approx(0.9488, abs=1e-9)
+    assert values["out3"] - values["out2"] == pytest.approx(-4.0e-3, abs=1e-9)
+
+    held = drain_sources(BENCH / "model_forward.spice")
+    assert held == ["{pin_mean}"] * 4 + ["{output_mean}"] * 4
+
+
+def deck_lines(deck):
+    return [line.split() for line in deck.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def drain_sources(deck):
+    """Values of the sources on the pins and outputs of the input stage that drives the fold nodes."""
+    lines = deck_lines(deck)
+    drains = [words for words in lines if words[0] == "xdrains"]
+    assert len(drains) == 1
+    sources = {words[1]: " ".join(words[3:]) for words in lines if words[0].lower().startswith("v") and words[2] == "0"}
+    return [sources[node] for node in drains[0][1:9]]
+
+
+def test_block_decks_sit_at_the_macro_operating_point():
+    # a servo against VOCM fights the common-mode loop's offset
+    servo = [words for words in deck_lines(BENCH / "model_forward.spice") if words[0].startswith("gservo")]
+    assert [words[3:5] for words in servo] == [[f"low{k}", "average"] for k in range(1, 5)]
+
+
+def test_offsets_refuse_a_bad_table(tmp_path):
+    pull = pin_pull(macro())
+    with pytest.raises(ValueError):
+        error_model.channel_offsets(CASES / "garbled_table.txt", pull)
+    with pytest.raises(ValueError):
+        error_model.channel_offsets(tmp_path / "forward_operating.txt", pull)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(line.rsplit(None, 3)[0] for line in (CASES / "forward_offset.txt").read_text().splitlines()))
+    with pytest.raises(ValueError):
+        error_model.channel_offsets(cut, pull)
+    with pytest.raises(ValueError):
+        error_model.channel_offsets(CASES / "forward_offset.txt", 0.0)
+
+
+# model against the offset testbench
+
+def test_seed_comparison_gives_slope_and_sign():
+    measured = {1: np.array([1.0, -2.0, 0.5, 3.0, -1.5, 0.2]), 2: np.array([-0.7, 2.2, -3.1, 0.4, 1.1, -0.9]),
+                3: np.array([0.3, 0.8, -1.2, -2.5, 2.0, 1.6]), 4: np.array([-1.9, -0.4, 2.6, 1.3, -0.2, -2.2])}
+    same_die = {seed: 1.5 * values for seed, values in measured.items()}
+    other_die = {1: measured[2], 2: measured[3], 3: measured[4], 4: measured[1]}
+    flipped = {seed: -values for seed, values in measured.items()}
+
+    figures, rows = records.seed_comparison(same_die, measured)
+    assert list(figures) == records.PAIR_NAMES + ["all"]
+    for pair in figures.values():
+        assert (pair["slope"], pair["correlation"]) == pytest.approx((1.5, 1.0))
+        assert pair["model_3sigma_mv"] == pytest.approx(1.5 * pair["testbench_3sigma_mv"])
+    assert figures["12"]["testbench_3sigma_mv"] == pytest.approx(3 * np.std([1.0, -0.7, 0.3, -1.9]))
+    assert [seed for seed, _, _ in rows] == [1, 2, 3, 4]
+    assert records.seed_comparison(flipped, measured)[0]["34"]["slope"] == pytest.approx(-1.0)
+    assert abs(records.seed_comparison(other_die, measured)[0]["all"]["correlation"]) < 0.5
+
+
+def test_seed_comparison_needs_shared_seeds():
+    with pytest.raises(records.RecordError):
+        records.seed_comparison({1: np.zeros(6), 2: np.zeros(6)}, {3: np.zeros(6), 4: np.zeros(6)})
+
+
+def test_testbench_offsets_refuse_a_cut_log(tmp_path):
+    for seed, last in ((1, "vos34_mv = -2.91229\n"), (2, "")):
+        folder = tmp_path / "offset" / f"tt_sample_{seed}"
+        folder.mkdir(parents=True)
+        pairs = "".join(f"vos{name}_mv = {0.1 * k:g}\n" for k, name in enumerate(records.PAIR_NAMES[:-1]))
+        (folder / "run.log").write_text(pairs + last)
+    with pytest.raises(records.RecordError):
+        records.testbench_offsets(tmp_path)
+    (tmp_path / "offset" / "tt_sample_2" / "run.log").unlink()
+    assert records.testbench_offsets(tmp_path)[1][-1] == pytest.approx(-2.91229)
+    with pytest.raises(records.RecordError):
+        records.testbench_offsets(tmp_path / "nothing")
