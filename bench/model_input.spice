@@ -3,9 +3,11 @@ floquad input stage transconductances for the error model
 .include operating.spice
 
 vdd vdd 0 {vdd}
-vpd pd 0 0
-vbench bench 0 {vdd}
-ibias bench ibias 20u
+vpd pddrv 0 0
+
+* the fixture for its bias current, whose 1 Mohm shunt adds about 1 uA to the macro's tails; its
+* sources and loads sit on held nodes
+xfixture in1 in2 in3 in4 in1 in2 in3 in4 out1 out2 out3 out4 ibias pddrv pd 0 fixture
 
 * pins, outputs and fold nodes held at the macro's operating point
 vin1 in1 0 dc {in1} ac 0

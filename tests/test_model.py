@@ -240,9 +240,14 @@ def drain_sources(deck):
 
 
 def test_block_decks_sit_at_the_macro_operating_point():
-    # a servo against VOCM fights the common-mode loop's offset
+    # a servo against VOCM fights the common-mode loop's offset, and a bias without the
+    # fixture's shunt runs the tails 5 % low
     servo = [words for words in deck_lines(BENCH / "model_forward.spice") if words[0].startswith("gservo")]
     assert [words[3:5] for words in servo] == [[f"low{k}", "average"] for k in range(1, 5)]
+    for deck in ("model_macro.spice", "model_input.spice", "model_forward.spice"):
+        lines = deck_lines(BENCH / deck)
+        assert [words[13] for words in lines if words[0] == "xfixture"] == ["ibias"]
+        assert not [words for words in lines if words[0].lower().startswith("i") and "ibias" in words[1:3]]
 
 
 def test_offsets_refuse_a_bad_table(tmp_path):

@@ -128,6 +128,18 @@ A single pole for the tap (176 to 234 MHz) left the model at 34.0 MHz against 40
 
 With the nulling resistor shorted in every output stage, the model still followed the transistors within 8.6 % at tt, because the right-half-plane zero sits well above the differential crossover. The common-mode fit, whose crossover is near 10 MHz, failed with an rms log error of 0.135 to 0.159 at the five corners. The fit error is therefore a row of its own (`model_fit`, at most 0.12), and the shorted resistor is a planted fault that this row catches.
 
+### The model's offsets carried the macro's own, negated
+
+The forward testbench held the drains of its input stage at the macro's pins and outputs, which already carry the die's closed-loop offset, so the servo saw only what was left, and the formula then subtracted the die's offset once more. The blocks also stood in another order than in the macro, and because the kit draws mismatch in netlist order they took other devices' draws. Over 20 seeds at tt the model's pair offsets then fell against the offset testbench's with a slope of -1.29 and a correlation of -0.77, and reached 8.4 mV at 3 sigma (`make model`, extracted input stage). The drains now sit at the mean pins and outputs, the blocks stand in the macro's order with unpowered placeholders in the input testbench, and each channel's servo current is referred to the pins through the pins' pull.
+
+### The forward testbench's servo fought the common-mode loop
+
+Each servo pulled its output toward VOCM, while the common-mode loop holds the outputs' mean at its own offset from VOCM. On seed 12 at tt that offset is 3.2 mV, and the servos put about 80 uA into every fold node to pull the mean back, which moved the fold off the macro's operating point. The fitted loop gain spread from 51.3 to 71.8 dB over the 20 seeds, lowest where that offset is largest, and seed 12's offset of pair 1-2 read -1.61 mV against -0.64 mV in the offset testbench (`make model` and `signoff sim signoff/floquad.toml offset --corner tt --samples 20 -j 2`, extracted input stage). The servo now works on each output's distance from the four outputs' average and leaves the common mode to its own loop. The loop gain then spans 69.8 to 70.9 dB over the same seeds.
+
+### The input testbench ran the tails 5 % below the macro's
+
+The input testbench drove IBIAS with 20 uA alone, while every testbench of the macro adds the fixture's 1 Mohm shunt, which carries about 1.06 uA at tt. The quads' transconductances came out 4.7 % low (gm_D 0.4525 against 0.4740 mS at tt), and the pins' pull with them, so the model's offsets read 4.7 % high. The input testbench now takes its bias from the fixture. This also raises the model's loop gain and bandwidth. Over the five corners the model's bandwidth now lies 7.8 to 11.3 % above the transistors' (worst ss_cold, 45.1 against 40.5 MHz), against 3.1 to 5.7 % before, so the earlier agreement rested partly on the low bias, and the rest of the excess is not yet explained. The same runs give a largest fit error of 0.105 (ff_hot, against 0.0997), which comes from the servo's change (`signoff sim signoff/floquad.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, extracted input stage).
+
 ## Open findings
 
 All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
@@ -138,6 +150,6 @@ All figures here come from the sign-off run (`make check` on a clean clone, extr
 - The schematic alone misses wake-up with 337 ns at ss_hot (0.7, 0.8), because the schematic of the drawn stage carries no well or wiring capacitance. The extraction gives 292 ns.
 - Magic extracts the p-well to deep n-well junction at about two thirds of the kit's diode model at the operating bias (68 against 106 fF for each well), which costs about 0.5 deg of common-mode margin at ss_cold when corrected by hand.
 - The slow path's lag zero sits at 2.95 MHz rather than the 1.5 MHz aimed at, because a larger slow-node capacitor missed wake-up.
-- The error model's channel offsets over 20 mismatch seeds (`make model`) give 8.4 mV at 3 sigma for the worst output pair at tt, against 4.5 to 6.1 mV from the offset testbench's 30 seeds. Seed for seed the two disagree in sign (slope -1.29, correlation -0.77). The model's offset formula itself was checked with a known imbalance at tt: 1 uA injected into the fold node of channel 1 moves OUT1 - OUT2 by -2.16 mV in the macro, and the model's block runs give -2.2 mV. The block testbenches draw their own mismatch for each instance of a block, so a seed of the model is not the same die as the same seed of the offset testbench, but why the two correlate negatively is not found.
+- The error model's channel offsets over 20 mismatch seeds at tt (`make model`) follow the offset testbench's on the same seeds (`signoff sim signoff/floquad.toml offset --corner tt --samples 20 -j 2`, compared by `python3 model/records.py --offsets`) with a slope of 0.976 and a correlation of 0.99998 over the six pairs pooled, and with slopes of 0.974 to 0.978 for each pair. At 3 sigma the model gives 4.89 mV against 5.01 mV pooled, and 5.33 against 5.46 mV for the worst pair (2-4), all with the extracted input stage. The model refers its offsets to equal pins, while the testbench drives the pins through the fixture's 50 ohm sources, which the taps load, so the pins follow the outputs by about 2.5 % of the offset. At the macro's own pin voltages the model agrees with a slope of 0.9999 and within 32 uV. The model carries no source impedance.
 - Above 100 MHz the transistors' closed-loop phase drops by about 150 deg near 200 MHz, which no section of the model carries, so the model overstates the response there (doc/response_model.png). The -3 dB points are unaffected.
 - The drawn tails' 10 um fingers give about 1.1 % less transconductance than the schematic's single devices, while the IBIAS reference is drawn in no layout, so the tails run slightly below their schematic current.
