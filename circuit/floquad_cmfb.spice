@@ -33,8 +33,7 @@ xmslow1 YS SG SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xmslow2 X VOCM SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * low threshold, so the pair keeps its drain headroom at ss_cold and vocm 1.0; l=4 for a gain
-* of about 120 at x. w=55 puts ys amid the corners' balance values of x (about 50 mV apart
-* at each end), because the wake-up hold below releases x from ys.
+* of about 120 at x
 xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 * 2 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
@@ -70,19 +69,28 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 * wind-up hold
 * after a release from power-down at high input common mode the fold nodes take about 150 ns
 * to charge, and the outputs sit far above vocm meanwhile with the fast path cut off. While the
-* fast path carries under about 40 % of its balance current, x is tied to ys, so the slow path
-* cannot wind up on a saturated plant. The tie only adds current in the sense that pulls the
-* outputs back, so it has no second stable state, and in balance it is open.
-* a transmission gate, because at ss_cold a lone pmos does not conduct with x and ys near 0.9 V
+* fast path carries under about 40 % of its balance current, the slow pair sees vocm on both
+* gates, so it puts no net current into x, and x is preset to rep.
+* the hold changes no current in the sense of the outputs' error, so it has no second stable
+* state, and in balance it is open
+* preset of x
+* a diode replica of the slow drivers at their balance share, so the drivers keep sourcing
+* about that share into cmc while x is held. 42 uA on 36 um sits about 25 mV below the balance
+* of x at ss_hot, which the slow pair makes up as the outputs come back down after the release.
+* a transmission gate, because at ss_cold a lone pmos does not conduct with x near 0.9 V
 xmhold X HOLD REP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmholdpass X FASTB REP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrepdiode REP REP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xmrepsink1 REP NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xmrepsink2 REP NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* slow pair input switch
+* vocm on both gates freezes the integrator without moving ys, so the charge on xcint
+* still means the same at the release
 xmsensep SG FASTB AVG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsensen SG HOLD AVG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbalancep SG HOLD VOCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbalancen SG FASTB VOCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fast path sense
 * a fifth of one fast driver into 500 kohm
 xmfastcopy FASTON YF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrfast FASTON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=540
