@@ -74,15 +74,19 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 * the hold changes no current in the sense of the outputs' error, so it has no second stable
 * state, and in balance it is open
 * preset of x
-* a diode replica of the slow drivers at their balance share, so the drivers keep sourcing
-* about that share into cmc while x is held. 42 uA on 36 um sits about 25 mV below the balance
-* of x at ss_hot, which the slow pair makes up as the outputs come back down after the release.
+* a replica of the slow drivers at their balance share, so the drivers keep sourcing about
+* that share into cmc while x is held. Its drain sits a follower's gate-source voltage below
+* rep, near the drivers' own drain voltage, because the drivers run near threshold at ff_hot
+* and a plain diode left rep 160 mV below the balance of x there.
 * a transmission gate, because at ss_cold a lone pmos does not conduct with x near 0.9 V
 xmhold X HOLD REP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmholdpass X FASTB REP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmrepdiode REP REP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmrepsink1 REP NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmrepsink2 REP NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmrepdiode REPLOW REP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmrepsink1 REPLOW NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmrepsink2 REPLOW NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmrepfollow VSS REPLOW REP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 100 kohm feeds the follower; it conducts in power-down only with rep at vdd, so it draws nothing
+xrreplica VDD REP VSS sky130_fd_pr__res_high_po w=0.35 l=108
 * slow pair input switch
 * vocm on both gates freezes the integrator without moving ys, so the charge on xcint
 * still means the same at the release
