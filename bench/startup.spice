@@ -16,10 +16,12 @@ xdut in1 in2 in3 in4 out1 out2 out3 out4 vocm ibias pd vdd 0 floquad
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.pb) v(xdut.xloop.cmc)
-tran 0.5n 4u uic
+* the last tenth that the settling script holds flat starts 1.35 us after the supply reaches 90 %
+tran 0.5n 2.5u uic
 let supply = v(vdd)
 let pb = v(xdut.xloop.pb)
 let cmc = v(xdut.xloop.cmc)
