@@ -29,11 +29,12 @@ xmdrvf4 CMC YF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.5
 
 * slow path
 * l=4 for output resistance at x, 40 um2 for offset
-xmslow1 YS SG SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmslow1 YS AVG SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmslow2 X VOCM SS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * low threshold, so the pair keeps its drain headroom at ss_cold and vocm 1.0; l=4 for a gain
-* of about 120 at x
+* of about 120 at x. w=55 puts ys amid the corners' balance values of x (about 50 mV apart
+* at each end), because the wake-up hold below releases x from ys.
 xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 * 2 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
@@ -69,32 +70,13 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 * wind-up hold
 * after a release from power-down at high input common mode the fold nodes take about 150 ns
 * to charge, and the outputs sit far above vocm meanwhile with the fast path cut off. While the
-* fast path carries under about 40 % of its balance current, the slow pair sees vocm on both
-* gates, so it puts no net current into x, and x is preset to rep.
-* the hold changes no current in the sense of the outputs' error, so it has no second stable
-* state, and in balance it is open
-* preset of x
-* a replica of the slow drivers at their balance share, so the drivers keep sourcing about
-* that share into cmc while x is held. Its drain sits a follower's gate-source voltage below
-* rep, near the drivers' own drain voltage, because the drivers run near threshold at ff_hot
-* and a plain diode left rep 160 mV below the balance of x there.
-* a transmission gate, because at ss_cold a lone pmos does not conduct with x near 0.9 V
-xmhold X HOLD REP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmholdpass X FASTB REP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmrepdiode REPLOW REP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmrepsink1 REPLOW NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmrepsink2 REPLOW NCM VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmrepfollow VSS REPLOW REP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 100 kohm feeds the follower; it conducts in power-down only with rep at vdd, so it draws nothing
-xrreplica VDD REP VSS sky130_fd_pr__res_high_po w=0.35 l=108
-* slow pair input switch
-* vocm on both gates freezes the integrator without moving ys, so the charge on xcint
-* still means the same at the release
-xmsensep SG FASTB AVG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsensen SG HOLD AVG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbalancep SG HOLD VOCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbalancen SG FASTB VOCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fast path sense
+* fast path carries under about 40 % of its balance current, x is tied to ys, so the slow drivers
+* keep sourcing about their balance share into cmc instead of turning off, and the slow path
+* cannot wind up on a saturated plant. The tie holds x at a fixed level and feeds none of the
+* outputs' error back, so it has no second stable state, and in balance it is open.
+* a transmission gate, because at ss_cold a lone pmos does not conduct with x and ys near 0.9 V
+xmhold X HOLD YS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmholdpass X FASTB YS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * a fifth of one fast driver into 500 kohm
 xmfastcopy FASTON YF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrfast FASTON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=540
@@ -102,6 +84,38 @@ xmbufp FASTB FASTON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmbufn FASTB FASTON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdp HOLD FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdn HOLD FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wake-up boost
+* the balance of x moves with the fast mirror's match, about 20 mV at one sigma, and the slow
+* path alone walked x there too slowly after the tie opened. For a while after the tie opens a
+* second pair integrates into x as well. It is off while the tie holds, and its mirror gate is
+* pulled up when it stops, so that it leaves no charge on x.
+xmboost1 BY AVG BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmboost2 X VOCM BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmboostload1 BY BY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmboostload2 X BY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a resistor tail, about 35 uA at vocm 0.8, because a switched mirror tail kicked ncm and with it
+* the fast path's tails when it stopped
+xrboost BS BT VSS sky130_fd_pr__res_high_po w=1.41 l=41.4
+xmboostsw BT BOOST BH VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmboosthold BH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmboostoff BY BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboostoffhold BY HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost timer
+* restarts while the tie holds, so the boost lasts 200 to 300 ns past the tie's opening and
+* covers the bias lines' last settling at ff_hot, which a timer from the release alone could not
+* do without running long at ss_hot
+* 500 kohm from pdb, so it draws nothing in power-down
+xrtimer PDB TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xctimer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmtimerreset TIMER FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer1n TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer1p TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer2n TIMERD TIMERB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer2p TIMERD TIMERB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer3n BOOST TIMERD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer3p BOOST TIMERD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink line diode
 * copies of the fold sinks at 30 uA, 0.82 mS puts the cmc pole near 90 MHz

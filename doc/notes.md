@@ -86,6 +86,12 @@ With the doubled input devices and the larger fold sources merged beside the new
 
 The slow node's capacitor sets the slow path's lag zero. With 4.4 pF the zero sat at 1.41 MHz and the common-mode margin at ss_cold (0.7, 0.8) was 66.3 deg, but the slow node then settled in about 110 ns, and wakeup read 346 ns at tt (1.2, 0.8) and 319 ns at ss_hot and ff_hot (0.7, 0.8), where the slow drivers carry only about 3 uA. With 2 pF the zero sits at 2.95 MHz, the margin is 58.6 deg and wake-up holds. The wakeup row is kept and the 1.5 MHz aim is not met.
 
+### Wake-up held only on the nominal die
+
+The locked wakeup row runs without mismatch. With mismatch, ss_hot (1.2, 0.8) read up to 362 ns, because the tie releases X at YS, and X's balance moves from die to die. Over ten seeds at ss_hot (1.2, 0.8) the operating point puts X between 1.075 and 1.160 V, the slow drivers carrying 8.9 to 19.2 uA against 16.0 uA on the nominal die, because the four fast drivers' current spans 73.1 to 82.2 uA with the match of their short mirror. No replica can preset X to a balance that moves with that match. A replica of the slow drivers at their balance share, with a follower to put its drain near theirs, still read 298.3 ns at worst over ten seeds each at ss_hot (0.7, 0.8) and (1.2, 0.8), with a sigma of 28 and 33 ns. Boosting the slow pair's own tail fourfold moved YS, and X jumped 140 mV when the boost stopped. A second pair that integrates into X while it is on walks X to its balance within about 60 ns. Its first mirror tail kicked NCM, and with it the fast path's tails, when it stopped, which gave 458 ns; its tail is now a resistor. A window timed from the release alone ended 185 ns after it at ff_hot, before the bias lines settled, and ran 310 ns at ss_hot. The window's timer now restarts while the tie holds, so the boost lasts 200 to 300 ns past the tie's opening at every corner. The boost is off in balance, so no small-signal figure moves: the common-mode margin at ss_cold (0.7, 0.8) reads 53.46 against 53.7 deg (loop, one run).
+
+On the extracted input stage, `signoff sim signoff/floquad.toml wakeup recovery startup -j 4` gives 215.1 ns at worst for the locked row (ss_hot (1.2, 0.8), five corners and four points) against 292 ns before, 222.3 ns for `wakeup_mismatch` (20 runs, ss_hot (0.7, 0.8) sample 5), 434 ns for recovery against 531 ns and 434 ns for start-up against 496 ns.
+
 ## Bias distributor and wake-up
 
 ### The NMOS lines woke after PB
