@@ -65,9 +65,29 @@ def write_operating_point(run):
              "v(out1)": "out1", "v(out2)": "out2", "v(out3)": "out3", "v(out4)": "out4",
              "a1": "a1", "a2": "a2", "a3": "a3", "a4": "a4", "cmc": "cmc"}
     values = {param: point[vector] for vector, param in names.items()}
+    values["pin_mean"] = np.mean([values[f"in{k}"] for k in range(1, 5)])
+    values["output_mean"] = np.mean([values[f"out{k}"] for k in range(1, 5)])
     (run / "operating.spice").write_text(
         ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()) + "\n")
     return values
+
+
+def channel_offsets(path, pull):
+    """Each channel's input-referred offset from the forward testbench's operating point.
+
+    The servo puts 1 A per volt of each output's distance from the outputs' average into its
+    fold node, which is the current by which the channel's drains, at the mean pins and
+    outputs, overdraw their fold. A pin difference draws the same through the pins' pull.
+    """
+    if not np.isfinite(pull) or pull == 0:
+        raise ValueError(f"no pull on the drains to refer the offsets to ({pull})")
+    point = point_table(path)
+    names = [f"v(out{k})" for k in range(1, 5)]
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    servo = np.array([point[name] for name in names])
+    return (servo - servo.mean()) / pull
 
 
 def transistor_bandwidth(run):
@@ -113,11 +133,7 @@ def parameters(run):
     taps = np.array([(currents[f"v(xinput.f{k})"] - point[f"v(out{k})"])
                      / (point[f"v(in{k})"] - point[f"v(out{k})"]) for k in range(1, 5)])
 
-    # channels' offsets: the fold current that each output needs beyond what its drains draw,
-    # which the drains' pull would have to supply from an output difference
-    forward_point = point_table(run / "forward_operating.txt")
-    servo = np.array([forward_point[f"v(out{k})"] - VOCM for k in range(1, 5)])
-    offsets = -(servo - servo.mean()) / np.real(pull_output[0])
+    offsets = channel_offsets(run / "forward_operating.txt", np.real(pull_pin[0]))
 
     density = noise.read_noise(run / "noise.raw")
 
@@ -132,7 +148,7 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     write_setup(run)
     simulate(run, "model_macro.spice")
-    write_operating_point(run)
+    point = write_operating_point(run)
     for deck in ("model_input.spice", "model_forward.spice", "model_noise.spice"):
         simulate(run, deck)
 
@@ -168,6 +184,7 @@ def main():
     }
     (run / "model.json").write_text(json.dumps({
         "figures": figures, "offsets": list(model.offsets), "taps": list(model.taps),
+        "operating_outputs": [point[f"out{k}"] for k in range(1, 5)],
         "tap": model.tap, "differential": vars(model.differential), "common": vars(model.common),
         "output_pull": vars(model.output_pull), "pin_pull": vars(model.pin_pull),
         "gm_direct": model.gm_direct, "tail_direct": model.tail_direct,

@@ -3,9 +3,11 @@ floquad input stage transconductances for the error model
 .include operating.spice
 
 vdd vdd 0 {vdd}
-vpd pd 0 0
-vbench bench 0 {vdd}
-ibias bench ibias 20u
+vpd pddrv 0 0
+
+* the fixture for its bias current, whose 1 Mohm shunt adds about 1 uA to the macro's tails; its
+* sources and loads sit on held nodes
+xfixture in1 in2 in3 in4 in1 in2 in3 in4 out1 out2 out3 out4 ibias pddrv pd 0 fixture
 
 * pins, outputs and fold nodes held at the macro's operating point
 vin1 in1 0 dc {in1} ac 0
@@ -22,12 +24,25 @@ va3 a3 0 {a3}
 va4 a4 0 {a4}
 
 xinput in1 in2 in3 in4 out1 out2 out3 out4 a1 a2 a3 a4 ntail vdd 0 floquad_input
+
+* unpowered placeholders for the macro's folds, output stages and common-mode loop. The kit
+* draws mismatch in netlist order, so they take those blocks' draws and leave the bias its own.
+xspare1 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare2 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare3 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare4 0 0 0 0 0 0 0 0 0 0 0 0 floquad_fold
+xspare5 0 0 0 0 0 0 0 floquad_output
+xspare6 0 0 0 0 0 0 0 floquad_output
+xspare7 0 0 0 0 0 0 0 floquad_output
+xspare8 0 0 0 0 0 0 0 floquad_output
+xspare9 0 0 0 0 0 0 0 0 0 0 0 floquad_cmfb
 xbias ibias pd ntail ncm nc pb pc abp abn pdb vdd 0 floquad_bias
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 
 op
 wrdata fold_currents.txt i(va1) i(va2) i(va3) i(va4) v(xinput.f1) v(xinput.f2) v(xinput.f3) v(xinput.f4)

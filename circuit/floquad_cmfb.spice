@@ -70,9 +70,10 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 * wind-up hold
 * after a release from power-down at high input common mode the fold nodes take about 150 ns
 * to charge, and the outputs sit far above vocm meanwhile with the fast path cut off. While the
-* fast path carries under about 40 % of its balance current, x is tied to ys, so the slow path
-* cannot wind up on a saturated plant. The tie only adds current in the sense that pulls the
-* outputs back, so it has no second stable state, and in balance it is open.
+* fast path carries under about 40 % of its balance current, x is tied to ys, so the slow drivers
+* keep sourcing about their balance share into cmc instead of turning off, and the slow path
+* cannot wind up on a saturated plant. The tie holds x at a fixed level and feeds none of the
+* outputs' error back, so it has no second stable state, and in balance it is open.
 * a transmission gate, because at ss_cold a lone pmos does not conduct with x and ys near 0.9 V
 xmhold X HOLD YS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmholdpass X FASTB YS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -83,6 +84,38 @@ xmbufp FASTB FASTON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmbufn FASTB FASTON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdp HOLD FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdn HOLD FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wake-up boost
+* the balance of x moves with the fast mirror's match, about 20 mV at one sigma, and the slow
+* path alone walked x there too slowly after the tie opened. For a while after the tie opens a
+* second pair integrates into x as well. It is off while the tie holds, and its mirror gate is
+* pulled up when it stops, so that it leaves no charge on x.
+xmboost1 BY AVG BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmboost2 X VOCM BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmboostload1 BY BY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmboostload2 X BY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a resistor tail, about 35 uA at vocm 0.8, because a switched mirror tail kicked ncm and with it
+* the fast path's tails when it stopped
+xrboost BS BT VSS sky130_fd_pr__res_high_po w=1.41 l=41.4
+xmboostsw BT BOOST BH VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmboosthold BH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmboostoff BY BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboostoffhold BY HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost timer
+* restarts while the tie holds, so the boost lasts 200 to 300 ns past the tie's opening and
+* covers the bias lines' last settling at ff_hot, which a timer from the release alone could not
+* do without running long at ss_hot
+* 500 kohm from pdb, so it draws nothing in power-down
+xrtimer PDB TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xctimer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmtimerreset TIMER FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer1n TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer1p TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer2n TIMERD TIMERB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer2p TIMERD TIMERB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer3n BOOST TIMERD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtimer3p BOOST TIMERD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink line diode
 * copies of the fold sinks at 30 uA, 0.82 mS puts the cmc pole near 90 MHz
