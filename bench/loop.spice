@@ -25,8 +25,7 @@ iinj4 0 drv4 dc 0 ac 0
 
 .control
 set num_threads=1
-* sparse solver: with KLU the transient fallback of tt (0.7, 0.8) ran for more than 8 minutes,
-* against 63 s for the whole run with the sparse solver
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(drv1) v(drv2) v(drv3) v(drv4) v(out1) v(out2) v(out3) v(out4) i(vinj1) i(vinj2) i(vinj3) i(vinj4)

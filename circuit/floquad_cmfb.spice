@@ -76,14 +76,33 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 * outputs' error back, so it has no second stable state, and in balance it is open.
 * a transmission gate, because at ss_cold a lone pmos does not conduct with x and ys near 0.9 V
 xmhold X HOLD YS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmholdpass X FASTB YS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* a fifth of one fast driver into 500 kohm
+xmholdpass X HOLDON YS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* a fifth of one fast driver into 280 kohm, so the hold closes below about 70 % of the
+* balance current, because the supply into HP keeps the outputs only 0.2 to 0.3 V high
 xmfastcopy FASTON YF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfast FASTON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrfast FASTON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 xmbufp FASTB FASTON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbufn FASTB FASTON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmholdp HOLD FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmholdn HOLD FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the tie acts only in the wake window; in balance and in the operating-point search its floor
+* on the sinks would outweigh the supply into HP
+xmholdp1 HOLD FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdp2 HOLD WAKING VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdn1 HOLD FASTB HOLDMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdn2 HOLDMID WAKING VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdonp HOLDON HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdonn HOLDON HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wake window
+* about 390 ns at ss_hot and 230 ns at ff_hot from release; 500 kohm from pdb draws nothing in
+* power-down
+xrwake PDB WAKE VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xcwake WAKE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmwake1n WAKE1 WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwake1p WAKE1 WAKE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwake2n WAKE2 WAKE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwake2p WAKE2 WAKE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwake3n WAKING WAKE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwake3p WAKING WAKE2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake-up boost
 * the balance of x moves with the fast mirror's match, about 20 mV at one sigma, and the slow
@@ -103,13 +122,13 @@ xmboostoff BY BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmboostoffhold BY HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost timer
-* restarts while the tie holds, so the boost lasts 200 to 300 ns past the tie's opening and
+* restarts while the tie holds, so the boost lasts 140 to 240 ns past the tie's opening and
 * covers the bias lines' last settling at ff_hot, which a timer from the release alone could not
 * do without running long at ss_hot
 * 500 kohm from pdb, so it draws nothing in power-down
 xrtimer PDB TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=540
-xctimer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmtimerreset TIMER FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctimer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xmtimerreset TIMER HOLDON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtimer1n TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtimer1p TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtimer2n TIMERD TIMERB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

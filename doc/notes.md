@@ -88,7 +88,7 @@ The slow node's capacitor sets the slow path's lag zero. With 4.4 pF the zero sa
 
 ### Wake-up held only on the nominal die
 
-The locked wakeup row runs without mismatch. With mismatch, ss_hot (1.2, 0.8) read up to 362 ns, because the tie releases X at YS, and X's balance moves from die to die. Over ten seeds at ss_hot (1.2, 0.8) the operating point puts X between 1.075 and 1.160 V, the slow drivers carrying 8.9 to 19.2 uA against 16.0 uA on the nominal die, because the four fast drivers' current spans 73.1 to 82.2 uA with the match of their short mirror. No replica can preset X to a balance that moves with that match. A replica of the slow drivers at their balance share, with a follower to put its drain near theirs, still read 298.3 ns at worst over ten seeds each at ss_hot (0.7, 0.8) and (1.2, 0.8), with a sigma of 28 and 33 ns. Boosting the slow pair's own tail fourfold moved YS, and X jumped 140 mV when the boost stopped. A second pair that integrates into X while it is on walks X to its balance within about 60 ns. Its first mirror tail kicked NCM, and with it the fast path's tails, when it stopped, which gave 458 ns; its tail is now a resistor. A window timed from the release alone ended 185 ns after it at ff_hot, before the bias lines settled, and ran 310 ns at ss_hot. The window's timer now restarts while the tie holds, so the boost lasts 200 to 300 ns past the tie's opening at every corner. The boost is off in balance, so no small-signal figure moves: the common-mode margin at ss_cold (0.7, 0.8) reads 53.46 against 53.7 deg (loop, one run).
+The locked wakeup row runs without mismatch. With mismatch, ss_hot (1.2, 0.8) read up to 362 ns, because the tie releases X at YS, and X's balance moves from die to die. Over ten seeds at ss_hot (1.2, 0.8) the operating point puts X between 1.075 and 1.160 V, the slow drivers carrying 8.9 to 19.2 uA against 16.0 uA on the nominal die, because the four fast drivers' current spans 73.1 to 82.2 uA with the match of their short mirror. No replica can preset X to a balance that moves with that match. A replica of the slow drivers at their balance share, with a follower to put its drain near theirs, still read 298.3 ns at worst over ten seeds each at ss_hot (0.7, 0.8) and (1.2, 0.8), with a sigma of 28 and 33 ns. Boosting the slow pair's own tail fourfold moved YS, and X jumped 140 mV when the boost stopped. A second pair that integrates into X while it is on walks X to its balance within about 60 ns. Its first mirror tail kicked NCM, and with it the fast path's tails, when it stopped, which gave 458 ns; its tail is now a resistor. A window timed from the release alone ended 185 ns after it at ff_hot, before the bias lines settled, and ran 310 ns at ss_hot. The window's timer now restarts while the tie holds, so the boost lasts 140 to 240 ns past the tie's opening at every corner. The figures below predate the supply into HP of the section on the operating point, which also changes the hold. The boost is off in balance, so no small-signal figure moves: the common-mode margin at ss_cold (0.7, 0.8) reads 53.46 against 53.7 deg (loop, one run).
 
 On the extracted input stage, `signoff sim signoff/floquad.toml wakeup recovery startup -j 4` gives 215.1 ns at worst for the locked row (ss_hot (1.2, 0.8), five corners and four points) against 292 ns before, 222.3 ns for `wakeup_mismatch` (20 runs, ss_hot (0.7, 0.8) sample 5), 434 ns for recovery against 531 ns and 434 ns for start-up against 496 ns.
 
@@ -114,7 +114,9 @@ Operating points solved with a fixed conductance from every node to ground (`opt
 
 A supply into HP that does not pass through A removes the jump. A slice of the fold source with its own cascode on PC feeds HP, and the sinks and the floating pair are widened by the same fraction, so that CMC, the slow node and the class-AB idle keep their values. With 20 uA (17.33/3 and 26.67/1, sinks 13.33/2, floating devices 106.67/0.5 and 26.67/0.5) none of 29 runs that had fallen back did so (op only, hand copies: offset 5 seeds, cmrr 3 seeds, function, ac and loop at ss_cold, function at tt, range at ss_cold and ff_cold). Function at ss_hot, ff_cold and ff_hot also found all 15 points directly (`signoff sim signoff/floquad.toml function --corner ss_hot,ff_cold,ff_hot`). The rows held in hand copies of the signoff runs: the function error 3.444 mV against 3.448 mV and class_ab_idle 139.1 against 140.1 uA at ss_cold (1.2, 0.8), the phase margin at ss_cold (0.7, 0.8) 54.1 deg against 53.7 deg, the differential loop gain 0.1 dB lower, pd_current 2.43 uA and the offset at ss_hot 6.49 mV at 3 sigma over 10 seeds.
 
-The supply costs wake-up, so it has not been taken into the macro. While A charges after release the supply holds the output mean 0.24 to 0.32 V above VOCM instead of 0.45 to 0.56 V. The hold, which closes only below about 40 % of the fast path's balance current, then catches less of the excursion, and the slow node winds up by about 0.26 V. Wakeup at (1.2, 0.8) read 390 ns at ss_cold and 492 ns at ss_hot, against 271 and 292 ns. With 10 uA, sized the same way, the points at (1.2, 0.8) woke in 255 and 260 ns but ss_hot (0.7, 0.8) took 318 ns (`signoff sim signoff/floquad.toml wakeup`), and three of the 29 runs still fell back. Sharing the source with A instead (160 uA into A, 20 uA into HP) left A 40 uA to charge with and woke in 432 and 531 ns. A hold that closes below about 70 % of the fast path's balance current (its sense resistor at 300 um instead of 540 um) brought wakeup with the 20 uA supply to 258 ns at worst over every corner and point, but there the hold also sets the sinks' floor during the search, which at ff_cold exceeds the 20 uA. Function at ff_cold (1.2, 0.8) and (1.2, 1.0), loop and range at ff_cold (1.2, 0.8) then fell back again. The supply into HP and the hold of the slow path have to be sized together.
+The supply costs wake-up on its own. While A charges after release the supply holds the output mean 0.24 to 0.32 V above VOCM instead of 0.45 to 0.56 V. The hold, which closed only below about 40 % of the fast path's balance current, then caught less of the excursion, and the slow node wound up by about 0.26 V. Wakeup at (1.2, 0.8) read 390 ns at ss_cold and 492 ns at ss_hot, against 271 and 292 ns. With 10 uA, sized the same way, the points at (1.2, 0.8) woke in 255 and 260 ns but ss_hot (0.7, 0.8) took 318 ns, and three of the 29 runs still fell back, and 15 uA left three of 25 function runs falling back. Sharing the source with A instead (160 uA into A, 20 uA into HP) left A 40 uA to charge with and woke in 432 and 531 ns. A hold that closes below about 70 % of the balance current (its sense resistor at 300 um instead of 540 um) brought wakeup back, but there the hold also set the sinks' floor during the search, which at ff_cold exceeds the 20 uA, and function, loop and range at ff_cold (1.2) fell back again. Sense resistors of 400 and 450 um kept every run off the fallback but missed wakeup with 358 and 368 ns.
+
+The tie now acts only in a wake window of its own, about 390 ns at ss_hot and 230 ns at ff_hot from release, timed like the boost from PDB. In balance and in the search the window has ended, so the hold can close at 70 % without setting a floor on the sinks. With the 20 uA supply, the 300 um sense resistor and the window, none of the 54 runs that had fallen back or lay near the fold did so (op-only hand copies: the 29 above and function at every corner and point), and every testbench run below found its operating point directly. On the extracted input stage: wakeup 194.1 ns at worst (ss_cold (1.2, 0.8)) and wakeup_mismatch 241.9 ns (ss_hot (0.7, 0.8), sample 10) (`signoff sim signoff/floquad.toml wakeup -j 4`); recovery 513 ns against 434 ns, start-up 626 ns against 434 ns, the function row 3.444 mV and class_ab_idle 139.1 uA at ss_cold (1.2, 0.8) (`signoff sim ... recovery startup function -j 8`); the phase margin 53.78 deg at ss_cold (0.7, 0.8), bandwidth 30.6 MHz and gain error 1.49 % (`signoff sim ... loop ac -j 8`); offset 5.69 mV at 3 sigma over 30 seeds and rejection 51.47 dB over 20 seeds at ss_hot (`signoff sim ... offset cmrr --corner ss_hot -j 8`). Without the fallback each run is shorter: loop 12 s against 73 s, function 10 s against 16 s, offset 2.5 s. The loop testbench now uses KLU, which gives the sparse solver's figures to every printed digit at ss_cold (0.7, 0.8).
 
 ## Corner crossings
 
@@ -158,7 +160,6 @@ The input testbench drove IBIAS with 20 uA alone, while every testbench of the m
 
 All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
 
-- 123 of the 419 runs of the macro reach their operating point only through ngspice's transient fallback (ac 11 of 21, cmrr 32 of 100, function 9 of 25, loop 12 of 20, offset 51 of 150, range 8 of 20), against 7 of 419 on the schematic. A supply into HP that bypasses the fold node removes the fallback but slows wake-up past its row unless the slow path's hold is resized with it. See the section on the operating point.
 - The gain error is 1.58 % at worst, so the 1 % aimed at for later work needs tails with more headroom at incm 0.7 V.
 - The output mean sits 1.25 mV off VOCM at ff_hot (1.2, 1.0), beyond the 1 mV aimed at, because the slow loads were narrowed for wake-up.
 - The schematic alone misses wake-up with 337 ns at ss_hot (0.7, 0.8), because the schematic of the drawn stage carries no well or wiring capacitance. The extraction gives 292 ns.
