@@ -15,8 +15,9 @@ xravg4 OUT4 AVG VSS sky130_fd_pr__res_high_po w=1.41 l=85.6
 * wide and short for low vgs at vocm 0.8 and a small load on avg
 xmfast1 VDD AVG SF1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfast2 YF VOCM SF2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 5.8k, sets the gain near crossover to about 0.3
-xrdeg SF1 SF2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.0
+* 9.6k, sets the gain near crossover to about 0.3 with the fold sinks a third wider than
+* their diode share
+xrdeg SF1 SF2 VSS sky130_fd_pr__res_high_po w=1.41 l=39.7
 * one 20 uA unit per side
 xmtailf1 SF1 NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmtailf2 SF2 NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -37,11 +38,11 @@ xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 * at each end), because the wake-up hold below releases x from ys.
 xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
-* 2 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
+* 2.7 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
 * ys rather than on a supply because both are pulled to vdd in power-down, so it wakes
 * with the zero volts it holds in balance. More capacitance buys phase margin but slows
 * the slow node's settling after wake-up.
-xcint X YS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcint X YS sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 * 50 kohm on the driver gates puts a pole near the 12 MHz crossover in the slow path alone,
 * which takes most of its phase lag out of the loop there
 xrslow X XG VSS sky130_fd_pr__res_high_po w=0.35 l=54

@@ -116,7 +116,11 @@ A supply into HP that does not pass through A removes the jump. A slice of the f
 
 The supply costs wake-up on its own. While A charges after release the supply holds the output mean 0.24 to 0.32 V above VOCM instead of 0.45 to 0.56 V. The hold, which closed only below about 40 % of the fast path's balance current, then caught less of the excursion, and the slow node wound up by about 0.26 V. Wakeup at (1.2, 0.8) read 390 ns at ss_cold and 492 ns at ss_hot, against 271 and 292 ns. With 10 uA, sized the same way, the points at (1.2, 0.8) woke in 255 and 260 ns but ss_hot (0.7, 0.8) took 318 ns, and three of the 29 runs still fell back, and 15 uA left three of 25 function runs falling back. Sharing the source with A instead (160 uA into A, 20 uA into HP) left A 40 uA to charge with and woke in 432 and 531 ns. A hold that closes below about 70 % of the balance current (its sense resistor at 300 um instead of 540 um) brought wakeup back, but there the hold also set the sinks' floor during the search, which at ff_cold exceeds the 20 uA, and function, loop and range at ff_cold (1.2) fell back again. Sense resistors of 400 and 450 um kept every run off the fallback but missed wakeup with 358 and 368 ns.
 
-The tie now acts only in a wake window of its own, about 390 ns at ss_hot and 230 ns at ff_hot from release, timed like the boost from PDB. In balance and in the search the window has ended, so the hold can close at 70 % without setting a floor on the sinks. With the 20 uA supply, the 300 um sense resistor and the window, none of the 54 runs that had fallen back or lay near the fold did so (op-only hand copies: the 29 above and function at every corner and point), and every testbench run below found its operating point directly. On the extracted input stage: wakeup 194.1 ns at worst (ss_cold (1.2, 0.8)) and wakeup_mismatch 241.9 ns (ss_hot (0.7, 0.8), sample 10) (`signoff sim signoff/floquad.toml wakeup -j 4`); recovery 513 ns against 434 ns, start-up 626 ns against 434 ns, the function row 3.444 mV and class_ab_idle 139.1 uA at ss_cold (1.2, 0.8) (`signoff sim ... recovery startup function -j 8`); the phase margin 53.78 deg at ss_cold (0.7, 0.8), bandwidth 30.6 MHz and gain error 1.49 % (`signoff sim ... loop ac -j 8`); offset 5.69 mV at 3 sigma over 30 seeds and rejection 51.47 dB over 20 seeds at ss_hot (`signoff sim ... offset cmrr --corner ss_hot -j 8`). Without the fallback each run is shorter: loop 12 s against 73 s, function 10 s against 16 s, offset 2.5 s. The loop testbench now uses KLU, which gives the sparse solver's figures to every printed digit at ss_cold (0.7, 0.8).
+The tie now acts only in a wake window of its own, about 390 ns at ss_hot and 230 ns at ff_hot from release, timed like the boost from PDB. In balance and in the search the window has ended, so the hold can close at 70 % without setting a floor on the sinks.
+
+The sinks a third wider raised the common-mode loop's gain by as much, and its crossover to 12.9 to 16.8 MHz. There the model's two poles and zero no longer followed the loop, and model_fit read 0.153 at ff_hot (`signoff sim signoff/floquad.toml model`). A fourth CMC diode with a fixed 30 uA into CMC restored the fit (0.101) but set a floor on the sinks again, and function, ac and loop at ss_cold and ff_cold (0.7, 0.8) fell back. The loop's gain is instead restored in the common-mode loop itself: the fast pair's degeneration is 9.6 instead of 5.8 kohm and the slow node's capacitor 2.7 instead of 2 pF, so both paths keep their balance currents and their ratio.
+
+With all of it, none of the 54 runs that had fallen back or lay near the fold did so (op-only hand copies: the 29 above and function at every corner and point), and every testbench run below found its operating point directly. On the extracted input stage: wakeup 202.5 ns at worst (ff_hot (1.2, 1.0)) and wakeup_mismatch 258.7 ns (ss_hot (0.7, 0.8), sample 4), recovery 561.5 ns against 434 ns, start-up 677.5 ns against 434 ns, the function row 3.447 mV and class_ab_idle 139.1 uA at ss_cold (1.2, 0.8), bandwidth 30.6 MHz and gain error 1.49 % (`signoff sim signoff/floquad.toml wakeup recovery startup function ac range power pdcurrent -j 8`); the phase margin 50.28 deg at ss_cold (0.7, 0.8), against 53.46 deg, because the crossover sits nearer the slow path's lag zero, and model_fit 0.110 at ff_hot (`signoff sim ... model loop -j 8`); offset 5.69 mV at 3 sigma over 30 seeds and rejection 51.45 dB over 20 seeds at ss_hot (`signoff sim ... offset cmrr --corner ss_hot -j 8`). The shorted nulling resistor still moves model_fit to 0.139 to 0.168 (the model testbench on a patched copy). Without the fallback each run is shorter: loop 12 s against 73 s, function 11 s against 16 s, offset 2.8 s. The loop testbench now uses KLU, which gives the sparse solver's figures to every printed digit at ss_cold (0.7, 0.8).
 
 ## Corner crossings
 
