@@ -34,10 +34,12 @@ plots: layout
 
 # the error model at tt and over 20 mismatch seeds, then the figures beyond the transistor benches' reach;
 # numpy stays on one thread, as the many small solves of the responses run slower on more
+# a missed row still leaves every run's model.json, so the records are drawn before make fails
 model: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 --out build/model/seeds -j $(JOBS)
-	OMP_NUM_THREADS=1 $(PYTHON) model/records.py
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt || status=1; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 --out build/model/seeds -j $(JOBS) || status=1; \
+	OMP_NUM_THREADS=1 $(PYTHON) model/records.py && exit $$status
 
 # the project's own rows on benches of their own, recovery and range, at every corner and (incm, vocm) point,
 # outside CI, which runs them only where this sweep finds them worst; then the wake-up over 30 mismatch seeds

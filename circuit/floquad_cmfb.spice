@@ -15,9 +15,8 @@ xravg4 OUT4 AVG VSS sky130_fd_pr__res_high_po w=1.41 l=85.6
 * wide and short for low vgs at vocm 0.8 and a small load on avg
 xmfast1 VDD AVG SF1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfast2 YF VOCM SF2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 9.6k, sets the gain near crossover to about 0.3 with the fold sinks a third wider than
-* their diode share
-xrdeg SF1 SF2 VSS sky130_fd_pr__res_high_po w=1.41 l=39.7
+* 5.8k, sets the gain near crossover to about 0.3
+xrdeg SF1 SF2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.0
 * one 20 uA unit per side
 xmtailf1 SF1 NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmtailf2 SF2 NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -38,11 +37,11 @@ xmtails SS NCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 * at each end), because the wake-up hold below releases x from ys.
 xmloads1 YS YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmloads2 X YS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58
-* 2.7 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
+* 2 pF puts the slow path under the fast one above about 3 MHz at ss_cold. It sits between x and
 * ys rather than on a supply because both are pulled to vdd in power-down, so it wakes
 * with the zero volts it holds in balance. More capacitance buys phase margin but slows
 * the slow node's settling after wake-up.
-xcint X YS sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xcint X YS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 50 kohm on the driver gates puts a pole near the 12 MHz crossover in the slow path alone,
 * which takes most of its phase lag out of the loop there
 xrslow X XG VSS sky130_fd_pr__res_high_po w=0.35 l=54
@@ -70,25 +69,31 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 
 * wind-up hold
 * after a release from power-down at high input common mode the fold nodes take about 150 ns
-* to charge, and the outputs sit far above vocm meanwhile with the fast path cut off. While the
-* fast path carries under about 40 % of its balance current, x is tied to ys, so the slow drivers
+* to charge, and the outputs sit 0.2 to 0.3 V above vocm meanwhile. While the output mean sits
+* more than about 40 mV above vocm in the wake window, x is tied to ys, so the slow drivers
 * keep sourcing about their balance share into cmc instead of turning off, and the slow path
 * cannot wind up on a saturated plant. The tie holds x at a fixed level and feeds none of the
 * outputs' error back, so it has no second stable state, and in balance it is open.
 * a transmission gate, because at ss_cold a lone pmos does not conduct with x and ys near 0.9 V
 xmhold X HOLD YS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmholdpass X HOLDON YS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* a fifth of one fast driver into 280 kohm, so the hold closes below about 70 % of the
-* balance current, because the supply into HP keeps the outputs only 0.2 to 0.3 V high
-xmfastcopy FASTON YF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfast FASTON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
-xmbufp FASTB FASTON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbufn FASTB FASTON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the tie acts only in the wake window; in balance and in the operating-point search its floor
-* on the sinks would outweigh the supply into HP
-xmholdp1 HOLD FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an undegenerated pair of its own senses the excursion, because the fast pair's degeneration
+* left a copy of its current at 50 % with the outputs 0.3 V high, which mismatch moved across
+* the hold's threshold. Its vocm side's current into 560 kohm falls past the buffer's threshold
+* at about a quarter of the tail.
+xmsense1 VDD AVG SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsense2 SENSEY VOCM SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsensetail SENSE NCM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsenseload SENSEY SENSEY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsensecopy SENSED SENSEY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfast SENSED VSS VSS sky130_fd_pr__res_high_po w=0.35 l=605
+xmbufp ABOVE SENSED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbufn ABOVE SENSED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the tie acts only in the wake window; in the operating-point search its floor on the sinks
+* would outweigh the supply into HP
+xmholdp1 HOLD ABOVE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdp2 HOLD WAKING VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmholdn1 HOLD FASTB HOLDMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdn1 HOLD ABOVE HOLDMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmholdn2 HOLDMID WAKING VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmholdonp HOLDON HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdonn HOLDON HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
