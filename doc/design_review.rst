@@ -6,7 +6,8 @@ calculation against the specification and the kit's model files (R1 to R11 and S
 first landing was then measured and reviewed (L1 to L8), the repairs proposed for it were
 reviewed (L9 to L13), and the changed, drawn input stage was reviewed once more by reading,
 hand calculation and single runs (C1 to C5). Building the error model showed four more
-cases (M1 to M5). The table keeps every case that held, the fix
+cases (M1 to M5). Measuring the release showed four more (V1 to V4), and the review of
+the gain-select plan noted the pins with the macro unpowered (P1). The table keeps every case that held, the fix
 taken, the run that covers it and its result. "The release run" is ``signoff run signoff/floquad.toml --release`` at commit 944c291.
 "The sign-off run" is ``make check`` on a
 clean clone, which runs ``signoff run`` on both configurations and simulates the extracted
@@ -287,21 +288,22 @@ every testbench with ``--schematic``.
      - Model
      - The common-mode loop is fitted with two poles and that zero, near its crossover.
      - model_fit row, every corner
-     - Met, 0.0997 at worst (ff_hot), the release run.
+     - Met in the release run (0.0997, ff_hot); open in the sign-off run at commit cf58a2c
+       (0.155, ff_hot), see V2.
    * - M2
      - The pins pull on the drains with less lag than the outputs do, through the devices'
        gate-drain capacitance, so the closed loop is not the gain times T/(1+T).
      - Model
      - Each pull has its own first-order section in the model.
      - model_agreement row, every corner
-     - Met, 5.72 % at worst (ss_cold), the release run.
+     - Met, 8.61 % at worst (ss_cold), the sign-off run at commit cf58a2c.
    * - M3
      - The drains' capacitance at the fold nodes lowers the bandwidth by about 10 % at
        ff_cold, which a fold testbench without the input stage misses.
      - Model
      - The forward testbench loads the fold nodes with a second input stage.
      - model_agreement row at ff_cold
-     - Met, 5.34 %, the release run.
+     - Met in the sign-off run at commit cf58a2c.
    * - M4
      - A shorted nulling resistor moves the model's bandwidth error by only 8.6 % at tt, so
        the bandwidth agreement alone would not show it.
@@ -317,3 +319,58 @@ every testbench with ``--schematic``.
        than 20 dB down.
      - The response plot of ``make plots`` (model against transistors at tt)
      - Open, recorded in the notes.
+   * - V1
+     - Wake-up holds only on the nominal die. With mismatch, ss_hot (0.7, 0.8) woke in up to
+       362 ns and (1.2, 0.8) in about 329 ns at 3 sigma, because the tie releases the slow
+       node at YS and the slow node's balance moves from die to die with the fast mirror's
+       match (1.075 to 1.160 V over ten seeds at ss_hot).
+     - Blocks wake-up
+     - A second pair integrates into the slow node after the tie opens, timed from the tie's
+       opening, with a resistor tail and its mirror gate pulled up when it stops. A replica
+       preset of the slow node was tried first and read 298.3 ns at worst over 20 runs.
+     - wakeup and the project's own wakeup_mismatch row (10 seeds at ss_hot, (0.7, 0.8) and
+       (1.2, 0.8)); 30 seeds at ss_hot and ss_cold and all four points in ``make sweep``
+     - Met in the sign-off run: wakeup 188 ns at worst (tt (1.2, 0.8)), wakeup_mismatch 287 ns
+       (ss_hot (1.2, 0.8), seed 6). Over 30 seeds (``make sweep`` at 92108b6) at most 287 ns at
+       ss_hot and 232 ns at ss_cold; one run's slow node was still moving at the record's end.
+   * - V2
+     - A third of the extracted runs (123 of 419) reach their operating point only through
+       ngspice's transient fallback. On the way down in gmin, A collapses onto the tails and
+       only the solver's own conductance holds HP.
+     - Simulator cost
+     - A 20 uA supply into HP from a slice of the fold source with its own cascode, the sinks
+       and floating pair a third wider; the slow node's tie acts only in a wake window, so it
+       sets no floor on the sinks in the search, and senses the excursion with an
+       undegenerated pair of its own.
+     - The run logs of every testbench in the sign-off run
+     - Closed: none of the 384 run logs of the sign-off run holds a transient fallback. The
+       wider sinks raise the common-mode crossover, so model_fit is open (0.155).
+   * - V3
+     - The error model's offsets carried minus the macro's own: the forward testbench held its
+       drains at the macro's operating point, which holds the die's closed-loop offset, and
+       the formula subtracted it again (slope -1.29, correlation -0.77, 8.4 mV at 3 sigma).
+     - Model
+     - The drains sit at the mean pins and outputs, the blocks stand in the macro's order, each
+       servo works on its output's distance from the outputs' average and is referred to the
+       pins through their pull, and the input testbench takes its bias from the fixture.
+     - ``test_planted_offset_comes_back_with_its_sign``; ``make model`` and the offset
+       testbench over seeds 1 to 20 at tt, compared by ``model/records.py --offsets``
+     - Slope 0.975 and correlation above 0.9999 over seeds 1 to 20 at tt (commit 92108b6); 3
+       sigma 4.96 against 5.08 mV.
+   * - V4
+     - A clean clone's ``.ci/run`` took 31 min 52 s on 8 cores and 214 minutes of CPU, beyond
+       what a 2-core machine finishes in 120 minutes.
+     - CI
+     - The operating point of V2, KLU in every deck outside .noise, transient windows no longer
+       than each figure needs, and the project's own rows at the worst points of a recorded
+       sweep.
+     - ``time bash .ci/run`` on a clean clone, recorded in the README
+     - 11 min 55 s on 8 cores and 73 minutes of CPU (commit cf58a2c).
+   * - P1
+     - With VDD at 0 and a live cable, each pin feeds its output through RG and RF into the
+       output PMOS's drain junction and so into VDD. No row covered it.
+     - Datasheet
+     - The datasheet states the pins' current with VDD at 0.
+     - ``bench/unpowered.spice`` at tt, in the datasheet's section on the unpowered pins
+     - 303 uA a pin at 1.2 V through 50 ohm, 1.21 mA into VDD (one run at tt, extracted input
+       stage).

@@ -19,35 +19,36 @@ IBIAS, PD ─► bias ─► NTAIL NCM NC PB PC ABP ABN PDB
 
 ## Results
 
-Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `signoff run signoff/floquad.toml --release` at commit 944c291 and `make check` on a clean clone, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from `signoff sim` of every testbench with `--schematic`, where the input stage is its schematic without wire or well loads. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
+Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `.ci/run` (`make check`) on a clean clone at commit cf58a2c, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from the release's `signoff sim` of every testbench with `--schematic` at commit 944c291 and was not rerun after the wake-up boost, the supply into HP and the wake window of the common-mode loop's tie, so it describes the release's circuit. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
 
-| Row | Limit | Schematic | Extracted input stage | Status |
+| Row | Limit | Schematic, release | Extracted input stage | Status |
 |---|---|---|---|---|
 | Main function at tt, worst error of the six differences and of the average | at most 3 mV | 1.10 mV | 1.10 mV | met |
-| Main function at every corner | at most 5 mV | 3.41 mV, ss_cold (1.2, 0.8) | 3.45 mV, ss_cold (1.2, 0.8) | met |
-| Closed-loop differential bandwidth, 2 pF per output | at least 20 MHz | 28.9 MHz, ss_hot (0.7, 1.0) | 30.1 MHz, ss_hot (0.7, 1.0) | met |
-| Phase margin, differential and common-mode loops | at least 45 deg | 56.1 deg, ss_cold (0.7, 0.8) | 53.7 deg, ss_cold (0.7, 0.8), common mode | met |
-| Rejection of 200 mVpp at 1 MHz, worst of 20 seeds | at least 45 dB | 51.5 dB, ff_cold | 50.6 dB, ff_hot | met |
-| Offset of any output pair, 3 sigma of 30 seeds | within 8 mV | 7.37 mV (pair 1-2), ss_hot | 6.27 mV (pair 1-3), ss_hot | met |
-| Wake-up to 1 % of final | at most 300 ns | 337 ns, ss_hot (0.7, 0.8) | 292 ns, ss_hot (1.2, 0.8) | met on the extraction |
-| Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 494 ns, ss_cold (1.2, 0.8) | 496 ns, ss_cold (1.2, 0.8) | met |
-| Enabled power | at most 11 mW | 4.45 mW | 4.44 mW | met |
-| Power-down current, IBIAS applied | at most 10 uA | 2.42 uA | 2.42 uA | met |
-| Bandwidth of the model against the transistors | at most 15 % | | 5.72 %, ss_cold | met |
-| Rms log error of the model's loop fits (own row) | at most 0.12 | | 0.0997, ff_hot | met |
-| Smaller output-device current at rest, channel 1 (own row) | at least 100 uA | 189 uA, ss_cold | 186 uA, ss_cold | met |
-| Gain error of every excited difference (own row) | at most 2 % | 1.49 %, ss_cold (1.2, 0.8) | 1.58 %, ss_hot (1.2, 0.8) | met |
-| Recovery from outputs and common-mode loop nodes forced to either rail (own row) | at most 1000 ns | 523 ns, ss_hot (0.7, 0.8) | 531 ns, ss_hot (0.7, 0.8) | met |
-| Two wires 50 mV above and two below the pin common mode (own row) | at most 5 mV | 2.95 mV, ss_cold (1.2, 0.8) | 2.99 mV, ss_cold (1.2, 0.8) | met |
-| HD3 at 10 MHz, 0.8 Vpp (stretch) | at most -45 dBc | -17.4 dBc | -17.9 dBc | missed, expected |
-| Bandwidth at tt (stretch) | at least 35 MHz | 39.1 MHz | 40.3 MHz | met |
+| Main function at every corner | at most 5 mV | 3.41 mV, ss_cold (1.2, 0.8) | 3.44 mV, ss_cold (1.2, 0.8) | met |
+| Closed-loop differential bandwidth, 2 pF per output | at least 20 MHz | 28.9 MHz, ss_hot (0.7, 1.0) | 30.6 MHz, ss_hot (0.7, 1.0) | met |
+| Phase margin, differential and common-mode loops | at least 45 deg | 56.1 deg, ss_cold (0.7, 0.8) | 53.5 deg, ss_cold (0.7, 0.8) | met |
+| Rejection of 200 mVpp at 1 MHz, worst of 20 seeds | at least 45 dB | 51.5 dB, ff_cold | 51.2 dB, ff_cold | met |
+| Offset of any output pair, 3 sigma of 30 seeds | within 8 mV | 7.37 mV (pair 1-2), ss_hot | 5.67 mV (pair 2-4), ss_hot | met |
+| Wake-up to 1 % of final | at most 300 ns | 337 ns, ss_hot (0.7, 0.8) | 188 ns, tt (1.2, 0.8) | met |
+| Wake-up to 1 % of final, every one of 10 mismatch seeds, ss_hot (own row) | at most 300 ns | | 287 ns, (1.2, 0.8) seed 6 | met |
+| Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 494 ns, ss_cold (1.2, 0.8) | 626 ns, ss_hot (1.2, 0.8) | met |
+| Enabled power | at most 11 mW | 4.45 mW | 4.58 mW | met |
+| Power-down current, IBIAS applied | at most 10 uA | 2.42 uA | 2.43 uA | met |
+| Bandwidth of the model against the transistors | at most 15 % | | 8.61 %, ss_cold | met |
+| Rms log error of the model's loop fits (own row) | at most 0.12 | | 0.155, ff_hot | missed, open in `signoff/pending` |
+| Smaller output-device current at rest, channel 1 (own row) | at least 100 uA | 189 uA, ss_cold | 139 uA, ss_cold (1.2, 0.8) | met |
+| Gain error of every excited difference (own row) | at most 2 % | 1.49 %, ss_cold (1.2, 0.8) | 1.49 %, ss_hot (1.2, 0.8) | met |
+| Recovery from outputs and common-mode loop nodes forced to either rail (own row) | at most 1000 ns | 523 ns, ss_hot (0.7, 0.8) | 514 ns, ss_cold (0.7, 0.8) | met |
+| Two wires 50 mV above and two below the pin common mode (own row) | at most 5 mV | 2.95 mV, ss_cold (1.2, 0.8) | 2.98 mV, ss_cold (1.2, 0.8) | met |
+| HD3 at 10 MHz, 0.8 Vpp (stretch) | at most -45 dBc | -17.4 dBc | -17.8 dBc | missed, expected |
+| Bandwidth at tt (stretch) | at least 35 MHz | 39.1 MHz | 41.5 MHz | met |
 | Balance of the two quads' transconductances, input stage alone (own row, `signoff/floquad_input.toml`) | at most 1 % | | 0.80 %, ss_hot (1.2, 0.8) | met |
 
-The schematic misses wake-up at ss_hot because the schematic of the drawn stage carries none of the well and wiring capacitance, which the extraction adds and which the common-mode loop's wind-up tie was sized against. The sign-off judges the extraction.
+The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro's sign-off run ends in SIGNOFF OPEN, not signed off: every locked row is met, and two items stand in `signoff/pending`. The model's fit row misses with 0.155 at ff_hot, because the fold sinks, a third wider for the supply into HP, raise the common-mode loop's crossover to 12.9 to 16.8 MHz, and the planted shorted nulling resistor, which that row caught, is listed as open with it. The other five planted faults are caught. The main-function row at tt catches `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing. The model's tests catch a sign flip in the cross-coupled quad and a tail impedance off by a factor of 2 (`tests/faults/cross_quad_sign_flipped.patch`, `tests/faults/tail_impedance_halved.patch`), and a noise table cut short by a build step.
 
-The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro's release run ends in SIGNOFF PASS, with every row met and the pending list empty. Six planted faults are caught. The main-function row at tt catches `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing. The model's fit row catches `tests/faults/nulling_resistor_shorted.patch`, which shorts the nulling resistor of every output stage. The model's tests catch a sign flip in the cross-coupled quad and a tail impedance off by a factor of 2 (`tests/faults/cross_quad_sign_flipped.patch`, `tests/faults/tail_impedance_halved.patch`), and a noise table cut short by a build step.
+Every testbench run of the sign-off run finds its operating point without ngspice's transient fallback (none of the 384 run logs), because HP has a supply of its own while the fold node sits on the tails (`doc/notes.md`, "Operating point").
 
-At the cold corners and in some mismatch seeds, 123 of the macro's testbench runs on the extraction (7 of 419 on the schematic) reach their operating point only through ngspice's transient fallback, which the sign-off notes. The figures of those runs agree with a true operating point where compared, and `doc/notes.md` records the cause as far as it is known.
+The sign-off run took 11 min 55 s on 8 cores and 73 minutes of CPU (69 min 44 s user and 3 min 17 s system), measured with `time bash .ci/run` on a clean clone at commit cf58a2c with an empty HOME. The limits for CI are 25 minutes on 8 cores and 150 minutes of CPU, and `doc/notes.md` keeps the time of each testbench.
 
 The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A single-wire step settles to 1 % in at most 42 ns for 10 mV and 80 ns for 100 mV (function testbench, extraction), which is the linear range of about 100 mV between any two wires at work.
 

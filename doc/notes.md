@@ -185,13 +185,35 @@ Wake-up over mismatch, 30 seeds a point:
 
 Seed 6 at ss_hot (1.2, 1.0) gave no figure: its outputs were within 1 % from about 240 ns, but the slow node was still walking in the last tenth of the 700 ns record, which the settling script refuses. At ss_hot the slowest points are (1.2, 0.8) and (0.7, 0.8), where the wakeup_mismatch row runs over seeds 1 to 10. Seed 6 is the slowest at both (287.3 and 282.7 ns), above the 270 ns aimed at for a die outside the seeds, because the boost pair's own offset holds the outputs a few millivolts off until the slow path takes over.
 
+## CI time
+
+The release's clean-clone `.ci/run` took 31 min 52 s on 8 cores and 214 minutes of CPU. The sign-off run at commit cf58a2c took 11 min 55 s and 73 minutes of CPU (`time bash .ci/run`, 8 cores, empty HOME). The table gives each testbench's runs and the time of one run, from the run folders' file times (run.sp to run.log, eight runs at a time), against the release's figures.
+
+| Testbench | Runs, release | Seconds a run, release | Runs | Seconds a run | Minutes in all |
+|---|---|---|---|---|---|
+| cmrr | 100 | 31 | 100 | 9.9 | 16.5 |
+| wakeup | 20 | 38 | 40 | 25.6 | 17.1 |
+| startup | 20 | 55 | 20 | 30.2 | 10.1 |
+| offset | 150 | 18 | 150 | 3.3 | 8.2 |
+| loop | 20 | 72 | 20 | 14.3 | 4.8 |
+| function | 25 | 55 | 23 | 9.5 | 3.6 |
+| recovery | 20 | 79 | 4 | 35.7 | 2.4 |
+| model | 5 | | 5 | 29 | 2.4 |
+| ac | 21 | 23 | 21 | 5.2 | 1.8 |
+| range | 20 | 23 | 2 | 6.7 | 0.2 |
+
+The faults, hd3, power, pd_current and the drawn stage's DRC, LVS and extraction add about 4 minutes. Most of the saving is the operating point: no run falls back to ngspice's transient search, so the loop testbench's eight ac analyses each find theirs in a fraction of a second. The wakeup_mismatch row's 20 runs are the one new cost.
+
 ## Open findings
 
 All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
 
-- The gain error is 1.58 % at worst, so the 1 % aimed at for later work needs tails with more headroom at incm 0.7 V.
-- The output mean sits 1.25 mV off VOCM at ff_hot (1.2, 1.0), beyond the 1 mV aimed at, because the slow loads were narrowed for wake-up.
-- The schematic alone misses wake-up with 337 ns at ss_hot (0.7, 0.8), because the schematic of the drawn stage carries no well or wiring capacitance. The extraction gives 292 ns.
+- The gain error is 1.49 % at worst (the sign-off run), so the 1 % aimed at for later work needs tails with more headroom at incm 0.7 V.
+- model_fit misses with 0.155 at ff_hot (the sign-off run), because the wider fold sinks raise the common-mode loop's crossover; the repairs tried are in "The wider sinks raise the common-mode loop's gain". The planted shorted nulling resistor, which this row caught, is open with it.
+- The error model's bandwidth lies 6.3 to 8.6 % above the transistors' (the sign-off run), against 3.1 to 5.7 % in the release, since its input testbench takes the fixture's bias; the rest of the excess is not explained.
+- Seed 6 at ss_hot wakes in 287 ns at (1.2, 0.8), above the 270 ns aimed at, and its slow node still moves at the end of the 700 ns record at (1.2, 1.0) (the recorded sweep).
+- The schematic column of the README's results is the release's, because the schematic sweep was not rerun after these changes.
+- In the release run the output mean sat 1.25 mV off VOCM at ff_hot (1.2, 1.0), beyond the 1 mV aimed at, because the slow loads were narrowed for wake-up.
 - Magic extracts the p-well to deep n-well junction at about two thirds of the kit's diode model at the operating bias (68 against 106 fF for each well), which costs about 0.5 deg of common-mode margin at ss_cold when corrected by hand.
 - The slow path's lag zero sits at 2.95 MHz rather than the 1.5 MHz aimed at, because a larger slow-node capacitor missed wake-up.
 - The error model's channel offsets over 20 mismatch seeds at tt (`make model`) follow the offset testbench's on the same seeds (`signoff sim signoff/floquad.toml offset --corner tt --samples 20 -j 2`, compared by `python3 model/records.py --offsets`) with a slope of 0.976 and a correlation of 0.99998 over the six pairs pooled, and with slopes of 0.974 to 0.978 for each pair. At 3 sigma the model gives 4.89 mV against 5.01 mV pooled, and 5.33 against 5.46 mV for the worst pair (2-4), all with the extracted input stage. The model refers its offsets to equal pins, while the testbench drives the pins through the fixture's 50 ohm sources, which the taps load, so the pins follow the outputs by about 2.5 % of the offset. At the macro's own pin voltages the model agrees with a slope of 0.9999 and within 32 uV. The model carries no source impedance.
