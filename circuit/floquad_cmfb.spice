@@ -69,7 +69,7 @@ xmclampx VSS TRIP X VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 
 * wind-up hold
 * after a release from power-down at high input common mode the fold nodes take about 150 ns
-* to charge, and the outputs sit 0.2 to 0.3 V above vocm meanwhile. While the output mean sits
+* to charge, and the outputs sit 0.2 to 0.55 V above vocm meanwhile. While the output mean sits
 * more than about 40 mV above vocm in the wake window, x is tied to ys, so the slow drivers
 * keep sourcing about their balance share into cmc instead of turning off, and the slow path
 * cannot wind up on a saturated plant. The tie holds x at a fixed level and feeds none of the
@@ -86,7 +86,7 @@ xmsense2 SENSEY VOCM SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.
 xmsensetail SENSE NCM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmsenseload SENSEY SENSEY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsensecopy SENSED SENSEY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfast SENSED VSS VSS sky130_fd_pr__res_high_po w=0.35 l=605
+xrsense SENSED VSS VSS sky130_fd_pr__res_high_po w=0.35 l=605
 xmbufp ABOVE SENSED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbufn ABOVE SENSED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the tie acts only in the wake window; in the operating-point search its floor on the sinks
