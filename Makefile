@@ -7,7 +7,7 @@ CONFIGS := signoff/floquad_input.toml $(CONFIG)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 3
 
-.PHONY: sim test layout check plots model sweep sweep-rows sweep-wakeup
+.PHONY: sim test layout check plots model sweep sweep-rows sweep-wakeup sweep-short-pd
 
 # the whole macro at tt through the function testbench, on the extracted input stage
 sim: layout
@@ -43,12 +43,13 @@ model: layout
 
 # the project's own rows on benches of their own, recovery and range, at every corner and (incm, vocm) point,
 # outside CI, which runs them only where this sweep finds them worst; then the wake-up over 30 mismatch seeds
-# at the slow corners. gain_error and class_ab_idle share the runs of the bandwidth and function rows, which
+# at the slow corners, and the wake-up after a short power-down at every corner, point and length, then over 10
+# mismatch seeds after 150 ns. gain_error and class_ab_idle share the runs of the bandwidth and function rows, which
 # cover every corner and point in CI already.
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 SWEEP_POINTS := --at incm=0.7,1.2 --at vocm=0.8,1.0
 
-sweep: sweep-rows sweep-wakeup
+sweep: sweep-rows sweep-wakeup sweep-short-pd
 
 sweep-rows: layout
 	$(SIGNOFF) sim $(CONFIG) recovery --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) -j $(JOBS) --out build/sweep/recovery
@@ -56,3 +57,7 @@ sweep-rows: layout
 
 sweep-wakeup: layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner ss_hot,ss_cold $(SWEEP_POINTS) --samples 30 -j $(JOBS) --out build/sweep/wakeup_mismatch
+
+sweep-short-pd: layout
+	$(SIGNOFF) sim $(CONFIG) short_pd --corner $(SWEEP_CORNERS) $(SWEEP_POINTS) --at pd_ns=50,150,400,700 -j $(JOBS) --out build/sweep/short_pd
+	$(SIGNOFF) sim $(CONFIG) short_pd --corner $(SWEEP_CORNERS) --at incm=0.7,1.2 --at vocm=0.8 --at pd_ns=150 --samples 10 -j $(JOBS) --out build/sweep/short_pd_mismatch

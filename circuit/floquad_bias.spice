@@ -13,6 +13,10 @@ xrefupper IBIAS IBIAS REFMID VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.
 xreflower REFMID IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 50 kohm holds NTAIL on the pin in power-down and keeps the tails' wake-up charge off the reference
 xrtail IBIAS NTAIL VSS sky130_fd_pr__res_high_po w=0.35 l=19
+* tied to the pin in power-down, because the tails entering triode pull NTAIL about 0.1 V down,
+* which through 50 kohm takes over a microsecond to return, and a release before that starts
+* every line from too little current
+xntailtie NTAIL PD IBIAS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NTAIL driver
 * a follower of the pin while enabled. The tails sit in triode in power-down, and as their

@@ -103,6 +103,9 @@ xmholdonn HOLDON HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 * power-down
 xrwake PDB WAKE VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xcwake WAKE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* cleared in power-down, because back through 500 kohm the window took about a microsecond to
+* reset, and a release before that found it shut and the slow node untied
+xmwakeclear WAKE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwake1n WAKE1 WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwake1p WAKE1 WAKE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwake2n WAKE2 WAKE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,6 +138,8 @@ xmboostoffhold BY HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xrtimer PDB TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xctimer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xmtimerreset TIMER HOLDON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cleared in power-down for the same reason
+xmtimerclear TIMER PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtimer1n TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtimer1p TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtimer2n TIMERD TIMERB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
