@@ -102,6 +102,12 @@ NC, ABN and NCM were first sourced from mirrors of PB, which only conduct once P
 
 In power-down the tails sit in triode with their drains at VSS. As the input pairs wake, their sources rise by up to 0.75 V, and half the tails' channel charge lands on NTAIL. NTAIL rose by about 60 to 110 mV, and the 20 uA IBIAS diode alone needed about a microsecond to pull back its 50 pF of gates. PB, PC and the output common mode followed it, and PC is the most sensitive because its replica sets A as VDD minus I times R. Smaller tail devices did not help, since the kick scales with the same area as the capacitance, and the shorter upper device cost the function row 2 mV. NTAIL now has a follower of the IBIAS pin while enabled, with a low-threshold pair and 320 uA, and a 50 kohm resistor keeps NTAIL on the pin in power-down. PB now settles in about 165 ns at tt.
 
+### A release soon after power-down found the wake window shut
+
+The common-mode loop's wake window (WAKE) and boost timer (TIMER) charge from PDB through 500 kohm, and once discharged back through the same resistor when PD rose, with a time constant of about 0.5 us. After a shorter power-down WAKE still stood above the inverters' threshold at release, so the tie of X to YS never closed, X wound up from VDD, where power-down leaves it, and the boost did not restart. The wakeup testbench starts in power-down, so its window always started from 0 V. `bench/short_pd.spice` (rows `wakeup_after_short_pd` and `wakeup_after_short_pd_mismatch`) releases PD after 50 to 700 ns from the settled, enabled state. On the circuit of commit b64d954 it read 281.5 to 586.5 ns at incm 0.7 and 1.2 V, vocm 0.8 V, worst at ss_hot (1.2, 0.8) after 150 ns, with only the 700 ns case near the settled figure (`signoff sim signoff/floquad.toml short_pd`, one corner at a time, extracted input stage). WAKE and TIMER now each have an NMOS to VSS on PD.
+
+With only those two devices, 150 ns of power-down still woke about 80 ns later than a settled one (260.5 against 177.5 ns at ss_hot (1.2, 0.8)), and ten mismatch seeds at ff_hot (1.2, 0.8) reached 314.5 ns. As A falls after PD rises, the tails enter triode and pull NTAIL from 0.731 to 0.617 V within about 190 ns, and through the 50 kohm to the pin NTAIL was back only to 0.656 V after 700 ns. Every line then starts from a fraction of its current at release, PB falls late and the loop closes late. An ideal source holding NTAIL at its power-down value gave 194.5 ns in a scratch run. NTAIL is now tied to the IBIAS pin by an NMOS on PD, so the 20 uA of the IBIAS source returns it (0.718 V after 700 ns), and the same point wakes in 239.5 ns. Sourcing the NMOS lines' reference PN from the pin instead of NTAIL slowed the settled wake-up at ss_hot (1.2, 0.8) to 271.5 ns and was dropped.
+
 ## Operating point
 
 ### The operating-point search still folds on the extracted stage
@@ -185,6 +191,23 @@ Wake-up over mismatch, 30 seeds a point:
 
 Seed 6 at ss_hot (1.2, 1.0) gave no figure: its outputs were within 1 % from about 240 ns, but the slow node was still walking in the last tenth of the 700 ns record, which the settling script refuses. At ss_hot the slowest points are (1.2, 0.8) and (0.7, 0.8), where the wakeup_mismatch row runs over seeds 1 to 10. Seed 6 is the slowest at both (287.3 and 282.7 ns), above the 270 ns aimed at for a die outside the seeds, because the boost pair's own offset holds the outputs a few millivolts off until the slow path takes over.
 
+The wake-up after a short power-down was swept by `make sweep-short-pd JOBS=8` at commit 38c38c0 (extracted input stage), at the five corners, the four (incm, vocm) points and 50, 150, 400 and 700 ns of power-down, and then over seeds 1 to 10 after 150 ns at every corner and incm 0.7 and 1.2 V with vocm 0.8 V. The nominal die's 80 runs read 145.5 to 246.5 ns. The slowest lengths are 150 and 50 ns at every corner, incm 1.2 V is slower than 0.7 V at every corner, and vocm moves no point by more than 23 ns and the slowest by 1 ns.
+
+| Corner | incm | Nominal die after 50 / 150 / 400 / 700 ns, vocm 0.8 (ns) | Mean over 10 seeds after 150 ns (ns) | Sigma (ns) | Mean + 3 sigma (ns) | Worst seed (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.7 | 199.5 / 187.5 / 161.5 / 168.5 | 193.3 | 13.3 | 233.2 | 215.5 |
+| tt | 1.2 | 219.5 / 239.5 / 206.5 / 193.5 | 237.1 | 13.9 | 278.7 | 268.5 |
+| ss_cold | 0.7 | 218.5 / 212.5 / 188.5 / 180.5 | 206.6 | 13.2 | 246.1 | 219.5 |
+| ss_cold | 1.2 | 222.5 / 229.5 / 196.5 / 198.5 | 239.4 | 20.3 | 300.3 | 276.5 |
+| ss_hot | 0.7 | 192.5 / 184.5 / 183.5 / 174.5 | 192.0 | 19.9 | 251.8 | 242.5 |
+| ss_hot | 1.2 | 231.5 / 239.5 / 203.5 / 185.5 | 239.7 | 8.5 | 265.3 | 253.5 |
+| ff_cold | 0.7 | 206.5 / 191.5 / 166.5 / 177.5 | 188.0 | 19.2 | 245.7 | 233.5 |
+| ff_cold | 1.2 | 229.5 / 229.5 / 196.5 / 186.5 | 231.7 | 9.4 | 260.0 | 250.5 |
+| ff_hot | 0.7 | 204.5 / 194.5 / 167.5 / 154.5 | 192.5 | 3.4 | 202.8 | 197.5 |
+| ff_hot | 1.2 | 240.5 / 245.5 / 209.5 / 192.5 | 246.0 | 18.1 | 300.2 | 291.5 |
+
+CI therefore runs `wakeup_after_short_pd` at every corner after 50 and 150 ns at incm 0.7 and 1.2 V and vocm 0.8 V, and `wakeup_after_short_pd_mismatch` over seeds 1 to 10 at ff_hot and ss_cold (1.2, 0.8) after 150 ns.
+
 ## CI time
 
 The release's clean-clone `.ci/run` took 31 min 52 s on 8 cores and 214 minutes of CPU. The sign-off run at commit cf58a2c took 11 min 55 s and 73 minutes of CPU (`time bash .ci/run`, 8 cores, empty HOME). The table gives each testbench's runs and the time of one run, from the run folders' file times (run.sp to run.log, eight runs at a time), against the release's figures.
@@ -211,7 +234,8 @@ All figures here come from the sign-off run (`make check` on a clean clone, extr
 - The gain error is 1.49 % at worst (the sign-off run), so the 1 % aimed at for later work needs tails with more headroom at incm 0.7 V.
 - model_fit misses with 0.155 at ff_hot (the sign-off run), because the wider fold sinks raise the common-mode loop's crossover; the repairs tried are in "The wider sinks raise the common-mode loop's gain". The planted shorted nulling resistor, which this row caught, is open with it.
 - The error model's bandwidth lies 6.3 to 8.6 % above the transistors' (the sign-off run), against 3.1 to 5.7 % in the release, since its input testbench takes the fixture's bias; the rest of the excess is not explained.
-- Seed 6 at ss_hot wakes in 287 ns at (1.2, 0.8), above the 270 ns aimed at, and its slow node still moves at the end of the 700 ns record at (1.2, 1.0) (the recorded sweep).
+- At commit 92108b6 seed 6 at ss_hot woke in 287 ns at (1.2, 0.8), above the 270 ns aimed at, and its slow node still moved at the end of the 700 ns record at (1.2, 1.0) (the recorded sweep). That sweep was not rerun after the devices added for the short power-down, which also move every seed's draws.
+- After 50 or 150 ns of power-down the macro wakes 40 to 60 ns later than after a settled one, because only the 20 uA of the IBIAS source brings NTAIL back. Over 10 seeds at ff_hot and ss_cold (1.2, 0.8) the mean plus 3 sigma reaches 300 ns, while every seed holds (the recorded sweep).
 - The schematic column of the README's results is the release's, because the schematic sweep was not rerun after these changes.
 - In the release run the output mean sat 1.25 mV off VOCM at ff_hot (1.2, 1.0), beyond the 1 mV aimed at, because the slow loads were narrowed for wake-up.
 - Magic extracts the p-well to deep n-well junction at about two thirds of the kit's diode model at the operating bias (68 against 106 fF for each well), which costs about 0.5 deg of common-mode margin at ss_cold when corrected by hand.
