@@ -191,7 +191,8 @@ every testbench with ``--schematic``.
      - None within this input stage. function prints the 1 % settling of a 10 mV and a 100
        mV step, and the README states them with the linear range.
      - function
-     - Stated: at most 42 ns for 10 mV and 80 ns for 100 mV in the sign-off run.
+     - Stated: at most 42 ns for 10 mV in the release run. A 100 mV step ends on a tail of
+       a few percent of the step and takes more than 80 ns at ss_cold.
    * - L8
      - The six pairs' 3 sigma offset spread from 6.6 to 8.3 mV, worst at ss_hot.
      - Blocks offset

@@ -2,7 +2,7 @@
 
 Floquad is a four-wire receive amplifier macro for SKY130 with 1.8 V devices. It takes two twisted pairs of a CAT5 run as four wires and drives four outputs whose pairwise differences equal the input differences at a gain of +1, while the average of the outputs follows the VOCM pin. Ground shift that the cable carries as common mode does not reach the outputs. The input stage is a pair of quadifferential transconductors. A direct quad pair has its gates on the pins, and a cross-coupled quad pair has its gates on feedback taps halfway between each pin and its output. Each quad is six NMOS differential pairs, one for every pair of wires, each with its own tail.
 
-A step on one input alone moves its own output three times as far as each of the other three, in the opposite sign. The linear range is about 100 mV of difference between any two wires, because every pair carries the full difference of its two wires. A 100 mV single-wire step steers three pairs to about 90 % and settles to 1 % in at most 80 ns, against 42 ns for a 10 mV step (function testbench, worst over corners and points, extracted input stage).
+A step on one input alone moves its own output three times as far as each of the other three, in the opposite sign. The linear range is about 100 mV of difference between any two wires, because every pair carries the full difference of its two wires. A 100 mV single-wire step steers three pairs to about 90 % of their tail current, so it settles more slowly than a 10 mV step. Its response ends on a tail of a few percent of the step, and at ss_cold it takes more than 80 ns to settle within 1 %.
 
 Each input pair sits in its own p-well inside deep n-well with its body on its sources, so the direct quad, whose sources follow the pins, and the cross-coupled quad, whose sources follow the taps, keep equal transconductances over the common-mode range. Each direct gate sees its pin through a replica of the tap, four 2 kohm segments in parallel, so both quads see the same pole and the closed-loop response is the loop's own.
 
@@ -50,7 +50,7 @@ Every testbench run of the sign-off run finds its operating point without ngspic
 
 The sign-off run took 11 min 55 s on 8 cores and 73 minutes of CPU (69 min 44 s user and 3 min 17 s system), measured with `time bash .ci/run` on a clean clone at commit cf58a2c with an empty HOME. The limits for CI are 25 minutes on 8 cores and 150 minutes of CPU, and `doc/notes.md` keeps the time of each testbench.
 
-The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A single-wire step settles to 1 % in at most 42 ns for 10 mV and 80 ns for 100 mV (function testbench, extraction), which is the linear range of about 100 mV between any two wires at work.
+The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A 10 mV single-wire step settles to 1 % in at most 42 ns (function testbench, worst over corners and points, extraction, the release run).
 
 ![Closed-loop response and step at tt](doc/response_tt.png)
 

@@ -22,7 +22,7 @@ Floquad is a four-wire receive amplifier macro for SKY130 with 1.8 V devices. It
 | Temperature | -40 | 27 | 105 | C | |
 | Pin common mode | 0.7 | | 1.2 | V | average of IN1 to IN4 |
 | VOCM | 0.8 | | 1.0 | V | |
-| IBIAS | | 20 | | uA | also drawn in power-down |
+| IBIAS | | 20 | | uA | also drawn in power-down. The figures are taken with a 20 uA source and 1 Mohm from 1.8 V, about 21 uA into the pin |
 | Source resistance | | 50 | | ohm | each input, 1 ns edges |
 | Load capacitance | | 2 | | pF | each output |
 | PD | 0 | | VDD | V | low enabled, high powered down |
@@ -84,7 +84,8 @@ A step on one input alone moves its own output three times as far as each of the
 | Step on one input | Settling to 1 % | Source |
 |---|---|---|
 | 10 mV | 42 ns | extracted input stage, function testbench, worst of 25 runs over corners and points, the release run |
-| 100 mV | 80 ns | extracted input stage, function testbench, worst of 25 runs over corners and points, the release run |
+
+A 100 mV step settles more slowly than a 10 mV step. Three pairs are steered to about 90 % of their tail current, and the response ends on a tail of a few percent of the step. At ss_cold it takes more than 80 ns to settle within 1 %, at incm 0.7 and 1.2 V, upward and downward.
 
 ## Noise
 
