@@ -98,8 +98,8 @@ Each block is one subcircuit in `circuit/`. The input stage is also drawn, and e
 | `floquad_input` | direct and cross-coupled quad pairs (24 nfet_01v8_lvt, each pair in its own p-well in deep n-well), 12 self-cascode tails, RF, RG and the direct gates' replica network per channel (32 res_high_po segments), a 1 um2 diode into the deep n-well's ring | IN1..4 OUT1..4 A1..4 NTAIL VDD VSS |
 | `floquad_fold` | one channel: PMOS source and low-threshold cascode, a 20 uA supply into HP from a slice of the source with its own cascode, floating class-AB control in its own n-well with its power-down switch, NMOS cascode and sink | A HP HN PB PC NC CMC ABP ABN PDB VDD VSS |
 | `floquad_output` | one channel: low-threshold class-AB common-source pair, Miller capacitors with nulling resistor, power-down clamps on HP and HN | HP HN DRV PD PDB VDD VSS |
-| `floquad_cmfb` | four averaging resistors, fast and slow low-threshold pairs against VOCM, a replica clamp against wind-up of the slow node, a tie of the slow node with its own sense pair in a wake window, a boost pair into the slow node with its timer, the CMC diode, power-down clamps | OUT1..4 VOCM CMC NCM PD PDB VDD VSS |
-| `floquad_bias` | IBIAS diode, NTAIL driver, references and lines, power-down inverter, a switch or clamp on every line that carries VDD current | IBIAS PD NTAIL NCM NC PB PC ABP ABN PDB VDD VSS |
+| `floquad_cmfb` | four averaging resistors, fast and slow low-threshold pairs against VOCM, a replica clamp against wind-up of the slow node, a tie of the slow node with its own sense pair in a wake window, a boost pair into the slow node with its timer, the CMC diode, power-down clamps, the window and timer cleared in power-down | OUT1..4 VOCM CMC NCM PD PDB VDD VSS |
+| `floquad_bias` | IBIAS diode, NTAIL driver, references and lines, power-down inverter, a switch or clamp on every line that carries VDD current, NTAIL tied to the IBIAS pin in power-down | IBIAS PD NTAIL NCM NC PB PC ABP ABN PDB VDD VSS |
 | `floquad_loop` | the blocks wired, with estimated wire loads on the bias lines | IN1..4 OUT1..4 DRV1..4 VOCM IBIAS PD VDD VSS |
 | `floquad` | the macro | IN1..4 OUT1..4 VOCM IBIAS PD VDD VSS |
 
