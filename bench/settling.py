@@ -17,6 +17,15 @@ def start_time(time, signal, fraction):
     return time[reached[0]]
 
 
+def fall_time(time, signal, fraction):
+    """First time after the signal's last fall through a fraction of its peak."""
+    above = signal >= fraction * signal.max()
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not falls.size:
+        raise TableError("the reference never falls through its level")
+    return time[falls[-1] + 1]
+
+
 def settling_time(time, signal, start, band=0.01):
     """Time from start until the signal stays within band of its final value."""
     final = signal[-1]
@@ -45,15 +54,19 @@ def main(argv=None):
     start = parser.add_mutually_exclusive_group(required=True)
     start.add_argument("--start", type=float, help="start time in seconds")
     start.add_argument("--start-rise", nargs=2, metavar=("SIGNAL", "FRACTION"))
+    start.add_argument("--start-fall", nargs=2, metavar=("SIGNAL", "FRACTION"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
         names, data, time = read_transient(os.path.join(args.folder, args.table))
         if args.start is not None:
             begin = args.start
-        else:
+        elif args.start_rise:
             (reference,) = real_columns(names, data, [args.start_rise[0]])
             begin = start_time(time, reference, float(args.start_rise[1]))
+        else:
+            (reference,) = real_columns(names, data, [args.start_fall[0]])
+            begin = fall_time(time, reference, float(args.start_fall[1]))
         for name in args.watch:
             (signal,) = real_columns(names, data, [name])
             label = name.replace("v(", "").replace(")", "").split(".")[-1]

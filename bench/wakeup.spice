@@ -20,8 +20,9 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(xdut.xloop.pb) v(xdut.xloop.cmc) v(xdut.xloop.xcmfb.x)
-* 700 ns after release, so the last tenth that the settling script holds flat starts 620 ns after it
-tran 0.2n 0.8u
+* 700 ns after release, so the last tenth that the settling script holds flat starts 620 ns after it;
+* a 1 ns step moves every figure by at most 1 ns against 0.2 ns and takes a quarter of the time
+tran 1n 0.8u
 let pb = v(xdut.xloop.pb)
 let cmc = v(xdut.xloop.cmc)
 let slow = v(xdut.xloop.xcmfb.x)

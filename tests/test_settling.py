@@ -54,6 +54,29 @@ def test_start_from_supply_rise(tmp_path, capsys):
     assert float(printed["start_ns"]) == pytest.approx(10 * math.log(0.9 / 0.009), abs=1)
 
 
+def power_down(release):
+    return np.where((TIME >= 50e-9) & (TIME < release), 1.8, 0.0)
+
+
+def test_start_from_power_down_release(tmp_path, capsys):
+    output = settle(400e-9, 10e-9)
+    write_table(tmp_path / "p.txt", {"pd": power_down(400e-9), "v(out1)": output})
+    assert settling.main(["p.txt", "--figure", "wake_ns", "--outputs", "v(out1)",
+                          "--start-fall", "pd", "0.5", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wake_ns"]) == pytest.approx(10 * math.log(0.2 / 0.009), abs=1)
+
+
+def test_fall_takes_the_falling_edge():
+    assert settling.fall_time(TIME, power_down(400e-9), 0.5) == pytest.approx(400e-9)
+    assert settling.fall_time(TIME, power_down(700e-9), 0.5) == pytest.approx(700e-9)
+
+
+def test_reference_that_never_falls_fails():
+    with pytest.raises(TableError):
+        settling.fall_time(TIME, np.clip(TIME / 1e-6, 0, 1) * 1.8, 0.5)
+
+
 def test_flat_signal_shows_nothing():
     with pytest.raises(TableError):
         settling.settling_time(TIME, np.full_like(TIME, 0.9), 100e-9)
