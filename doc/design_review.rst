@@ -331,7 +331,7 @@ every testbench with ``--schematic``.
        preset of the slow node was tried first and read 298.3 ns at worst over 20 runs.
      - wakeup and the project's own wakeup_mismatch row (10 seeds at ss_hot, (0.7, 0.8) and
        (1.2, 0.8)); 30 seeds at ss_hot and ss_cold and all four points in ``make sweep``
-     - Met in the sign-off run: wakeup 188 ns at worst (tt (1.2, 0.8)), wakeup_mismatch 287 ns
+     - Met in the sign-off run at cf58a2c: wakeup 188 ns at worst (tt (1.2, 0.8)), wakeup_mismatch 287 ns
        (ss_hot (1.2, 0.8), seed 6). Over 30 seeds (``make sweep`` at 92108b6) at most 287 ns at
        ss_hot and 232 ns at ss_cold; one run's slow node was still moving at the record's end.
    * - V2
@@ -375,3 +375,9 @@ every testbench with ``--schematic``.
      - ``bench/unpowered.spice`` at tt, in the datasheet's section on the unpowered pins
      - 303 uA a pin at 1.2 V through 50 ohm, 1.21 mA into VDD (one run at tt, extracted input
        stage).
+   * - W1
+     - A release within 1 us of PD rising found the wake window shut (586.5 ns).
+     - Blocks wake-up
+     - Window and timer cleared, NTAIL tied to IBIAS, in power-down.
+     - wakeup_after_short_pd, its mismatch row
+     - Met in the sign-off run at cc0a854: 245 and 289 ns.

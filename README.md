@@ -19,7 +19,7 @@ IBIAS, PD ─► bias ─► NTAIL NCM NC PB PC ABP ABN PDB
 
 ## Results
 
-Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `.ci/run` (`make check`) on a clean clone at commit cf58a2c, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from the release's `signoff sim` of every testbench with `--schematic` at commit 944c291 and was not rerun after the wake-up boost, the supply into HP and the wake window of the common-mode loop's tie, so it describes the release's circuit. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
+Each figure is the worst value over every corner and (incm, vocm) point that the row runs at. The extracted column comes from the sign-off run, `.ci/run` (`make check`) on a clean clone at commit cc0a854, where every testbench of the macro simulates the drawn input stage's extraction (capacitance only) with the other blocks as schematics. The schematic column comes from the release's `signoff sim` of every testbench with `--schematic` at commit 944c291 and was not rerun after the wake-up boost, the supply into HP, the wake window of the common-mode loop's tie and the power-down resets of that window, the boost timer and NTAIL, so it describes the release's circuit. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, 1.71 V, -40 and 105 C, high R and C) and ff_cold and ff_hot (fast devices, 1.89 V, low R and C).
 
 | Row | Limit | Schematic, release | Extracted input stage | Status |
 |---|---|---|---|---|
@@ -28,10 +28,12 @@ Each figure is the worst value over every corner and (incm, vocm) point that the
 | Closed-loop differential bandwidth, 2 pF per output | at least 20 MHz | 28.9 MHz, ss_hot (0.7, 1.0) | 30.6 MHz, ss_hot (0.7, 1.0) | met |
 | Phase margin, differential and common-mode loops | at least 45 deg | 56.1 deg, ss_cold (0.7, 0.8) | 53.5 deg, ss_cold (0.7, 0.8) | met |
 | Rejection of 200 mVpp at 1 MHz, worst of 20 seeds | at least 45 dB | 51.5 dB, ff_cold | 51.2 dB, ff_cold | met |
-| Offset of any output pair, 3 sigma of 30 seeds | within 8 mV | 7.37 mV (pair 1-2), ss_hot | 5.67 mV (pair 2-4), ss_hot | met |
-| Wake-up to 1 % of final | at most 300 ns | 337 ns, ss_hot (0.7, 0.8) | 188 ns, tt (1.2, 0.8) | met |
-| Wake-up to 1 % of final, every one of 10 mismatch seeds, ss_hot (own row) | at most 300 ns | | 287 ns, (1.2, 0.8) seed 6 | met |
-| Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 494 ns, ss_cold (1.2, 0.8) | 626 ns, ss_hot (1.2, 0.8) | met |
+| Offset of any output pair, 3 sigma of 30 seeds | within 8 mV | 7.37 mV (pair 1-2), ss_hot | 5.68 mV (pair 2-4), ss_hot | met |
+| Wake-up to 1 % of final | at most 300 ns | 337 ns, ss_hot (0.7, 0.8) | 189.5 ns, tt (1.2, 0.8) | met |
+| Wake-up to 1 % of final, every one of 10 mismatch seeds, ss_hot (own row) | at most 300 ns | | 200.5 ns, (1.2, 0.8) seed 8 | met |
+| Wake-up after 50 or 150 ns of power-down from the enabled state, vocm 0.8 V (own row) | at most 300 ns | | 245 ns, ff_hot (1.2, 0.8) after 150 ns | met |
+| The same after 150 ns, every one of 10 mismatch seeds at ff_hot and ss_cold, (1.2, 0.8) (own row) | at most 300 ns | | 289 ns, ff_hot seed 8 | met |
+| Start-up from a 1 us supply ramp to 1 % of final | at most 2000 ns | 494 ns, ss_cold (1.2, 0.8) | 625.5 ns, ss_hot (1.2, 0.8) | met |
 | Enabled power | at most 11 mW | 4.45 mW | 4.58 mW | met |
 | Power-down current, IBIAS applied | at most 10 uA | 2.42 uA | 2.43 uA | met |
 | Bandwidth of the model against the transistors | at most 15 % | | 8.61 %, ss_cold | met |
@@ -44,11 +46,11 @@ Each figure is the worst value over every corner and (incm, vocm) point that the
 | Bandwidth at tt (stretch) | at least 35 MHz | 39.1 MHz | 41.5 MHz | met |
 | Balance of the two quads' transconductances, input stage alone (own row, `signoff/floquad_input.toml`) | at most 1 % | | 0.80 %, ss_hot (1.2, 0.8) | met |
 
-The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro's sign-off run ends in SIGNOFF OPEN, not signed off: every locked row is met, and two items stand in `signoff/pending`. The model's fit row misses with 0.155 at ff_hot, because the fold sinks, a third wider for the supply into HP, raise the common-mode loop's crossover to 12.9 to 16.8 MHz, and the planted shorted nulling resistor, which that row caught, is listed as open with it. The other five planted faults are caught. The main-function row at tt catches `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing. The model's tests catch a sign flip in the cross-coupled quad and a tail impedance off by a factor of 2 (`tests/faults/cross_quad_sign_flipped.patch`, `tests/faults/tail_impedance_halved.patch`), and a noise table cut short by a build step.
+The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, matched by netgen, and its own row met at every corner. The macro's sign-off run ends in SIGNOFF OPEN, not signed off: every locked row is met, and the two items that fail stand in `signoff/pending`. The model's fit row misses with 0.155 at ff_hot, because the fold sinks, a third wider for the supply into HP, raise the common-mode loop's crossover to 12.9 to 16.8 MHz, and the planted shorted nulling resistor, which that row caught, is listed as open with it. The other five planted faults are caught. The main-function row at tt catches `tests/faults/fold_channels_crossed.patch`, which crosses the fold channels 1 and 2 at the top level, and `tests/faults/layout_drains_swapped.patch`, which swaps the drains of the cross-coupled pair (1,2) in the drawing. The model's tests catch a sign flip in the cross-coupled quad and a tail impedance off by a factor of 2 (`tests/faults/cross_quad_sign_flipped.patch`, `tests/faults/tail_impedance_halved.patch`), and a noise table cut short by a build step.
 
-Every testbench run of the sign-off run finds its operating point without ngspice's transient fallback (none of the 384 run logs), because HP has a supply of its own while the fold node sits on the tails (`doc/notes.md`, "Operating point").
+Every testbench run of the sign-off run finds its operating point without ngspice's transient fallback (none of the 426 run logs), because HP has a supply of its own while the fold node sits on the tails (`doc/notes.md`, "Operating point").
 
-The sign-off run took 11 min 55 s on 8 cores and 73 minutes of CPU (69 min 44 s user and 3 min 17 s system), measured with `time bash .ci/run` on a clean clone at commit cf58a2c with an empty HOME. The limits for CI are 25 minutes on 8 cores and 150 minutes of CPU, and `doc/notes.md` keeps the time of each testbench.
+The sign-off run took 16 min 50 s on 8 cores and 107 minutes of CPU (103 min 55 s user and 3 min 24 s system), measured with `time bash .ci/run` on a clean clone at commit cc0a854 with an empty HOME and nothing beside the clone, on eight 2.0 GHz cores. The limits for CI are 25 minutes on 8 cores and 150 minutes of CPU, and `doc/notes.md` keeps the time of each testbench.
 
 The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A 10 mV single-wire step settles to 1 % in at most 42 ns (function testbench, worst over corners and points, extraction, the release run).
 
@@ -58,7 +60,7 @@ The plots are drawn by `make plots` (`doc/plots.py`, which needs matplotlib from
 
 ![Offsets at tt, transistors and model](doc/offset_histogram.png)
 
-Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. It holds one row, model_fit (see the results).
+Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. It holds model_fit and the planted fault that only that row catches (see the results), and the drawn fold and output stage, which are not built yet.
 
 The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and each row's minimum, typical and maximum, generated by `doc/datasheet.py` from a run's `spec/values.csv`.
 

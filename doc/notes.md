@@ -208,24 +208,27 @@ The wake-up after a short power-down was swept by `make sweep-short-pd JOBS=8` a
 
 CI therefore runs `wakeup_after_short_pd` at every corner after 50 and 150 ns at incm 0.7 and 1.2 V and vocm 0.8 V, and `wakeup_after_short_pd_mismatch` over seeds 1 to 10 at ff_hot and ss_cold (1.2, 0.8) after 150 ns.
 
+The wakeup_mismatch row does not run at ff_hot. `signoff sim signoff/floquad.toml wakeup --corner ff_hot --at incm=0.7,1.2 --at vocm=0.8 --samples 30` at commit 200bf39 (extracted input stage, the wakeup testbench then at its 0.2 ns step) woke in at most 245.3 ns at (0.7, 0.8) and 247.5 ns at (1.2, 0.8), with a mean plus 3 sigma of 259.4 and 263.3 ns. The same seeds at (0.7, 0.8) on the circuit of commit b64d954 woke in at most 218.7 ns.
+
 ## CI time
 
-The release's clean-clone `.ci/run` took 31 min 52 s on 8 cores and 214 minutes of CPU. The sign-off run at commit cf58a2c took 11 min 55 s and 73 minutes of CPU (`time bash .ci/run`, 8 cores, empty HOME). The table gives each testbench's runs and the time of one run, from the run folders' file times (run.sp to run.log, eight runs at a time), against the release's figures.
+The release's clean-clone `.ci/run` took 31 min 52 s on 8 cores and 214 minutes of CPU, and the sign-off run at commit cf58a2c took 11 min 55 s and 73 minutes. The sign-off run at commit cc0a854 took 16 min 50 s and 107 minutes of CPU (`time bash .ci/run`, eight 2.0 GHz cores, empty HOME, nothing beside the clone). The table gives each testbench's runs and the time of one run, from the run folders' file times (run.sp to run.log, eight runs at a time, the model from its folder's first to last file), against those at cf58a2c.
 
-| Testbench | Runs, release | Seconds a run, release | Runs | Seconds a run | Minutes in all |
+| Testbench | Runs, cf58a2c | Seconds a run, cf58a2c | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|---|---|
-| cmrr | 100 | 31 | 100 | 9.9 | 16.5 |
-| wakeup | 20 | 38 | 40 | 25.6 | 17.1 |
-| startup | 20 | 55 | 20 | 30.2 | 10.1 |
-| offset | 150 | 18 | 150 | 3.3 | 8.2 |
-| loop | 20 | 72 | 20 | 14.3 | 4.8 |
-| function | 25 | 55 | 23 | 9.5 | 3.6 |
-| recovery | 20 | 79 | 4 | 35.7 | 2.4 |
-| model | 5 | | 5 | 29 | 2.4 |
-| ac | 21 | 23 | 21 | 5.2 | 1.8 |
-| range | 20 | 23 | 2 | 6.7 | 0.2 |
+| cmrr | 100 | 9.9 | 100 | 16.5 | 27.6 |
+| startup | 20 | 30.2 | 20 | 47.8 | 15.9 |
+| offset | 150 | 3.3 | 150 | 5.4 | 13.5 |
+| short_pd | | | 40 | 18.8 | 12.5 |
+| wakeup | 40 | 25.6 | 40 | 10.8 | 7.2 |
+| loop | 20 | 14.3 | 20 | 20.2 | 6.7 |
+| function | 23 | 9.5 | 21 | 16.1 | 5.6 |
+| model | 5 | 29 | 5 | 44 | 3.6 |
+| recovery | 4 | 35.7 | 4 | 51.8 | 3.5 |
+| ac | 21 | 5.2 | 21 | 8.2 | 2.9 |
+| range | 2 | 6.7 | 2 | 10.1 | 0.3 |
 
-The faults, hd3, power, pd_current and the drawn stage's DRC, LVS and extraction add about 4 minutes. Most of the saving is the operating point: no run falls back to ngspice's transient search, so the loop testbench's eight ac analyses each find theirs in a fraction of a second. The wakeup_mismatch row's 20 runs are the one new cost.
+The faults, hd3, power, pd_current and the drawn stage's DRC, LVS and extraction, the tests and the Python packages add about 7 minutes. The testbenches that did not change ran 1.4 to 1.7 times as long a run as at cf58a2c, so this machine is slower than that one. At commit 1977dd9 the same machine took 21 min 6 s and 139 minutes of CPU, of which the wakeup testbench took 26.6 minutes at its former 0.2 ns step and short_pd 18.1 minutes with every release at 800 ns. The 1 ns step of the wakeup testbench pays for the short power-down's rows.
 
 ## Open findings
 
@@ -242,4 +245,5 @@ All figures here come from the sign-off run (`make check` on a clean clone, extr
 - The slow path's lag zero sits at 2.95 MHz rather than the 1.5 MHz aimed at, because a larger slow-node capacitor missed wake-up.
 - The error model's channel offsets over 20 mismatch seeds at tt (`make model`) follow the offset testbench's on the same seeds (`signoff sim signoff/floquad.toml offset --corner tt --samples 20 -j 2`, compared by `python3 model/records.py --offsets`) with a slope of 0.976 and a correlation of 0.99998 over the six pairs pooled, and with slopes of 0.974 to 0.978 for each pair. At 3 sigma the model gives 4.89 mV against 5.01 mV pooled, and 5.33 against 5.46 mV for the worst pair (2-4), all with the extracted input stage. The model refers its offsets to equal pins, while the testbench drives the pins through the fixture's 50 ohm sources, which the taps load, so the pins follow the outputs by about 2.5 % of the offset. At the macro's own pin voltages the model agrees with a slope of 0.9999 and within 32 uV. The model carries no source impedance.
 - Above 100 MHz the transistors' closed-loop phase drops by about 150 deg near 200 MHz, which no section of the model carries, so the model overstates the response there (doc/response_model.png). The -3 dB points are unaffected.
+- One run of the sign-off run at commit cc0a854, short_pd at ss_cold (1.2, 0.8) seed 5, found its enabled operating point only through source stepping, after dynamic and true gmin stepping failed. No run took the transient fallback.
 - The drawn tails' 10 um fingers give about 1.1 % less transconductance than the schematic's single devices, while the IBIAS reference is drawn in no layout, so the tails run slightly below their schematic current.
