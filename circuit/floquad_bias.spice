@@ -11,11 +11,11 @@ xinvn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * so the pin keeps its voltage and the tails stay charged.
 xrefupper IBIAS IBIAS REFMID VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xreflower REFMID IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 50 kohm holds NTAIL on the pin in power-down and keeps the tails' wake-up charge off the reference
+* 50 kohm keeps NTAIL on the pin at dc and the tails' wake-up charge off the reference once the tie opens
 xrtail IBIAS NTAIL VSS sky130_fd_pr__res_high_po w=0.35 l=19
 * tied to the pin in power-down, because the tails entering triode pull NTAIL about 0.1 V down,
-* which through 50 kohm takes over a microsecond to return, and a release before that starts
-* every line from too little current
+* which through 50 kohm alone takes over a microsecond to return, and a release before that
+* starts every line from too little current
 xntailtie NTAIL PD IBIAS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NTAIL driver
