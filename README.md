@@ -50,7 +50,7 @@ The drawn input stage ends in SIGNOFF PASS: clean in Magic's and KLayout's DRC, 
 
 Every testbench run of the sign-off run finds its operating point without ngspice's transient fallback (none of the 426 run logs), because HP has a supply of its own while the fold node sits on the tails (`doc/notes.md`, "Operating point").
 
-The sign-off run took 16 min 50 s on 8 cores and 107 minutes of CPU (103 min 55 s user and 3 min 24 s system), measured with `time bash .ci/run` on a clean clone at commit cc0a854 with an empty HOME and nothing beside the clone, on eight 2.0 GHz cores. The limits for CI are 25 minutes on 8 cores and 150 minutes of CPU, and `doc/notes.md` keeps the time of each testbench.
+The sign-off run took 16 min 50 s on 8 cores and 107 minutes of CPU (103 min 55 s user and 3 min 24 s system), measured with `time bash .ci/run` on a clean clone at commit cc0a854 with an empty HOME and nothing beside the clone, on eight 2.0 GHz cores. On the same machine a run at commit 29a2dfa, whose circuits and testbenches are the same, with the shared folder beside the clone so that the lock was compared too, took 19 min 23 s and 124 minutes of CPU (120 min 33 s user and 3 min 49 s system) and gave the same figures. The limits for CI are 25 minutes on 8 cores and 150 minutes of CPU, and `doc/notes.md` keeps the time of each testbench.
 
 The closed-loop -3 dB point of every run lies within 7.5 % of T/(1+T) computed from the loop testbench's return ratio at the same corner and point (worst at ss_cold (0.7, 1.0), 43.2 against 40.2 MHz, extraction). A 10 mV single-wire step settles to 1 % in at most 42 ns (function testbench, worst over corners and points, extraction, the release run).
 

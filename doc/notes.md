@@ -230,6 +230,8 @@ The release's clean-clone `.ci/run` took 31 min 52 s on 8 cores and 214 minutes 
 
 The faults, hd3, power, pd_current and the drawn stage's DRC, LVS and extraction, the tests and the Python packages add about 7 minutes. The testbenches that did not change ran 1.4 to 1.7 times as long a run as at cf58a2c, so this machine is slower than that one. At commit 1977dd9 the same machine took 21 min 6 s and 139 minutes of CPU, of which the wakeup testbench took 26.6 minutes at its former 0.2 ns step and short_pd 18.1 minutes with every release at 800 ns. The 1 ns step of the wakeup testbench pays for the short power-down's rows.
 
+A run at commit 29a2dfa on the same machine, with the shared folder beside the clone, took 19 min 23 s and 124 minutes of CPU and gave the same values as at cc0a854, so the time of one run varies by about a sixth between runs here.
+
 ## Open findings
 
 All figures here come from the sign-off run (`make check` on a clean clone, extracted input stage) unless another run is named.
